@@ -1,0 +1,52 @@
+# ==============================================================================
+# Makefile    Bravtr benches, tests and sign-off
+# ==============================================================================
+
+CONFIG   := signoff/bravtr.toml
+BENCHES  := vref tc trim line psrr ripple startup idd tc_rtc loop
+CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+PYTHON   ?= python3
+
+.PHONY: all check test signoff kit headroom crossings clean
+
+# ------------------------------------------------------------------------------
+# Benches at the typical corner
+# ------------------------------------------------------------------------------
+all:
+	@set -e; for bench in $(BENCHES); do \
+	  signoff sim $(CONFIG) $$bench --corner tt > build/$$bench.tt.txt 2>&1 || \
+	    { cat build/$$bench.tt.txt; exit 1; }; \
+	done
+	@{ echo "row,where,value,unit,netlist"; for bench in $(BENCHES); do \
+	  tail -n +2 build/signoff/bravtr.sim.$$bench/spec/values.csv; done; } | column -t -s,
+
+all: | build
+build:
+	mkdir -p build
+
+# ------------------------------------------------------------------------------
+# Tests and sign-off
+# ------------------------------------------------------------------------------
+check: test signoff
+	@echo "---- signoff/pending ----"
+	@cat signoff/pending
+
+test:
+	$(PYTHON) -m unittest discover -s tests -v
+
+signoff:
+	@set -e; for config in $(CONFIGS); do signoff run $$config; done
+
+# ------------------------------------------------------------------------------
+# Records outside CI
+# ------------------------------------------------------------------------------
+kit:
+	@for corner in tt slow_cold fast_hot; do \
+	  signoff sim $(CONFIG) kit --corner $$corner || exit 1; \
+	done
+
+headroom:
+	signoff sim $(CONFIG) headroom --corner slow_cold
+
+clean:
+	rm -rf build

@@ -1,0 +1,82 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# command_bench.py    shared steps of the command benches
+# ==============================================================================
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
+SPICEINIT = """\
+set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
+"""
+
+
+class BenchError(RuntimeError):
+    """A run that cannot give its figure."""
+
+
+def environment():
+    """Header, netlist and run folder that signoff hands to a command bench."""
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"not set: {', '.join(missing)}")
+    header, netlist, folder = (Path(os.environ[name]) for name in names)
+    for path in (header, netlist):
+        if not path.is_file():
+            raise BenchError(f"missing file {path}")
+    folder.mkdir(parents=True, exist_ok=True)
+    return header, netlist, folder
+
+
+def deck_body(deck):
+    """A project deck without its title line, with project includes made absolute."""
+    lines = (ROOT / deck).read_text().splitlines()[1:]
+    body = []
+    for line in lines:
+        match = re.match(r"^\.include\s+(\S+)\s*$", line, re.IGNORECASE)
+        if match and not match.group(1).startswith("/"):
+            line = f".include {ROOT / match.group(1)}"
+        body.append(line)
+    return "\n".join(body) + "\n"
+
+
+def run_ngspice(deck_text, folder, name):
+    """Run one deck in folder and return its output; fail on any error."""
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    deck = folder / f"{name}.sp"
+    deck.write_text(deck_text)
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
+                            capture_output=True, text=True, timeout=1500)
+    output = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(output)
+    if result.returncode != 0:
+        raise BenchError(f"ngspice exited with {result.returncode}, see {name}.log")
+    for line in output.splitlines():
+        if re.search(r"\berror\b", line, re.IGNORECASE) and "no error" not in line.lower():
+            raise BenchError(f"ngspice reported: {line.strip()}")
+    return output
+
+
+def figures(output):
+    """Every 'name = number' line of an ngspice output."""
+    found = {}
+    for line in output.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            found[match.group(1)] = float(match.group(2))
+    return found
+
+
+def fail(message):
+    print(f"command bench failed: {message}", file=sys.stderr)
+    sys.exit(1)

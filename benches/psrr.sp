@@ -1,0 +1,60 @@
+psrr: supply rejection by AC sweep, output filter included
+* ==============================================================================
+* psrr.sp    ripple rejection, AC
+* ==============================================================================
+
+.param code = 16
+vsup    supply 0 dc {vdd} ac 1
+.include benches/fixture.spice
+.include cells/bravtr.spice
+
+.control
+set num_threads=1
+save vref vdd xdut.xptat.src1 xdut.xvtp.g5
+
+* ------------------------------------------------------------------------------
+* Operating point first
+* ------------------------------------------------------------------------------
+op
+let vr1 = v(vdd) - v(xdut.xptat.src1)
+let vr2 = v(vdd) - v(xdut.xvtp.g5)
+let vop = v(vref)
+set live = 1
+if vop < 0.704
+  set live = 0
+end
+if vop > 0.896
+  set live = 0
+end
+if vr1 < 0.020
+  set live = 0
+end
+if vr2 < 0.5
+  set live = 0
+end
+
+* ------------------------------------------------------------------------------
+* Sweep
+* ------------------------------------------------------------------------------
+ac dec 20 1 100meg
+let gain = v(vref) / v(vdd)
+let rej = -db(gain)
+let rej1 = 0
+let rej10 = 0
+meas ac rej1 find rej at=1meg
+meas ac rej10 find rej at=10meg
+if rej1 = 0
+  set live = 0
+end
+if rej10 = 0
+  set live = 0
+end
+
+if $live = 1
+  echo "rej_1meg_db = $&rej1"
+  echo "rej_10meg_db = $&rej10"
+else
+  echo "no figure: VREF $&vop V at the operating point, or a sweep point missing"
+end
+.endc
+.end

@@ -1,0 +1,76 @@
+ripple: 100 mV, 1 MHz sine on VDD through 1 ohm after a start-up ramp
+* ==============================================================================
+* ripple.sp    ripple rejection, transient
+* ==============================================================================
+
+.param code = 16
+vsup    ramp 0 pwl (0 0 10u {vdd})
+vsine   supply ramp sin (0 0.1 1meg 100u)
+.include benches/fixture.spice
+.include cells/bravtr.spice
+
+.control
+set num_threads=1
+save vref vdd xdut.xptat.src1 xdut.xvtp.g5
+tran 5n 140u 0 25n
+
+* ------------------------------------------------------------------------------
+* Operating window before the sine starts
+* ------------------------------------------------------------------------------
+let vr1 = v(vdd) - v(xdut.xptat.src1)
+let vr2 = v(vdd) - v(xdut.xvtp.g5)
+let vstart = 0
+let r1start = 0
+let r2start = 0
+meas tran vstart  find v(vref) at=99u
+meas tran r1start find vr1 at=99u
+meas tran r2start find vr2 at=99u
+set live = 1
+if vstart < 0.704
+  set live = 0
+end
+if vstart > 0.896
+  set live = 0
+end
+if r1start < 0.020
+  set live = 0
+end
+if r2start < 0.5
+  set live = 0
+end
+
+* ------------------------------------------------------------------------------
+* 1 MHz component over 20 whole cycles
+* ------------------------------------------------------------------------------
+let phase = 2 * pi * 1e6 * (time - 100u)
+let out_sin = v(vref) * sin(phase)
+let out_cos = v(vref) * cos(phase)
+let in_sin  = v(vdd) * sin(phase)
+let in_cos  = v(vdd) * cos(phase)
+let osin = 0
+let ocos = 0
+let isin = 0
+let icos = 0
+meas tran osin integ out_sin from=120u to=140u
+meas tran ocos integ out_cos from=120u to=140u
+meas tran isin integ in_sin  from=120u to=140u
+meas tran icos integ in_cos  from=120u to=140u
+let out_amp = 2 / 20u * sqrt(osin^2 + ocos^2)
+let in_amp  = 2 / 20u * sqrt(isin^2 + icos^2)
+if in_amp < 0.05
+  set live = 0
+  let in_amp = 1
+end
+if out_amp <= 0
+  set live = 0
+  let out_amp = 1
+end
+let rej = 20 * log10(in_amp / out_amp)
+
+if $live = 1
+  echo "rej_1meg_db = $&rej"
+else
+  echo "no figure: VREF $&vstart V before the sine, or no sine at vdd"
+end
+.endc
+.end

@@ -1,0 +1,55 @@
+startup: VDD ramped 0 to 3.0 V in 10 us from the dead state
+* ==============================================================================
+* startup.sp    start-up of both loops and VREF settling
+* ==============================================================================
+
+.param code = 16
+vsup    supply 0 pwl (0 0 10u {vdd})
+.include benches/fixture.spice
+.include cells/bravtr.spice
+
+.control
+set num_threads=1
+save vref vdd xdut.xptat.src1 xdut.xvtp.g5
+
+* Every node starts at 0 V, so both loops begin in their zero-current state.
+tran 0.1u 600u 0 1u uic
+
+* ------------------------------------------------------------------------------
+* Loops at 300 us
+* ------------------------------------------------------------------------------
+let vr1 = v(vdd) - v(xdut.xptat.src1)
+let vr2 = v(vdd) - v(xdut.xvtp.g5)
+let r1mid = 0
+let r2mid = 0
+meas tran r1mid find vr1 at=300u
+meas tran r2mid find vr2 at=300u
+let ptat = r1mid * 1000
+
+* ------------------------------------------------------------------------------
+* Settling to 1 % of the value at 600 us
+* ------------------------------------------------------------------------------
+let last = length(v(vref)) - 1
+let vfinal = v(vref)[last]
+let outside = abs(v(vref) - vfinal) > 0.01 * vfinal
+let position = vector(length(outside))
+let lastout = max(outside * position)
+let settle = time[lastout + 1] * 1e6
+
+set live = 1
+if vfinal < 0.704
+  set live = 0
+end
+if vfinal > 0.896
+  set live = 0
+end
+
+if $live = 1
+  echo "settle_us = $&settle"
+else
+  echo "no figure: VREF $&vfinal V at 600 us"
+end
+echo "ptat_mv = $&ptat"
+echo "vtp_v = $&r2mid"
+.endc
+.end
