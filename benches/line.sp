@@ -7,9 +7,11 @@ line: VREF against supply, 3.0 to 5.5 V
 vsup    supply 0 dc {vdd}
 .include benches/fixture.spice
 .include cells/bravtr.spice
+.include benches/nodeset.spice
 
 .control
 set num_threads=1
+option reltol=1e-5
 save vref vdd xdut.xptat.src1 xdut.xvtp.g5
 dc vsup 3.0 5.5 0.05
 
@@ -19,16 +21,16 @@ dc vsup 3.0 5.5 0.05
 let vr1 = v(vdd) - v(xdut.xptat.src1)
 let vr2 = v(vdd) - v(xdut.xvtp.g5)
 set live = 1
-if min(v(vref)) < 0.704
+if vecmin(v(vref)) < 0.704
   set live = 0
 end
-if max(v(vref)) > 0.896
+if vecmax(v(vref)) > 0.896
   set live = 0
 end
-if min(vr1) < 0.020
+if vecmin(vr1) < 0.020
   set live = 0
 end
-if min(vr2) < 0.5
+if vecmin(vr2) < 0.5
   set live = 0
 end
 
@@ -38,7 +40,7 @@ if v36 < 0.5
   set live = 0
   let v36 = 1
 end
-let reg = (max(v(vref)) - min(v(vref))) / (v36 * 2.5) * 100
+let reg = (vecmax(v(vref)) - vecmin(v(vref))) / (v36 * 2.5) * 100
 
 if $live = 1
   echo "reg_pct_v = $&reg"

@@ -7,6 +7,7 @@ psrr: supply rejection by AC sweep, output filter included
 vsup    supply 0 dc {vdd} ac 1
 .include benches/fixture.spice
 .include cells/bravtr.spice
+.include benches/nodeset.spice
 
 .control
 set num_threads=1

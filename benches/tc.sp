@@ -7,9 +7,11 @@ tc: VREF against temperature at codes 10000, 00000 and 11111
 vsup    supply 0 dc {vdd}
 .include benches/fixture.spice
 .include cells/bravtr.spice
+.include benches/nodeset.spice
 
 .control
 set num_threads=1
+option reltol=1e-5
 save vref vdd xdut.xptat.src1 xdut.xvtp.g5
 
 set live   = 1
@@ -34,16 +36,16 @@ foreach c 16 0 31
   end
   let vr1 = v(vdd) - v(xdut.xptat.src1)
   let vr2 = v(vdd) - v(xdut.xvtp.g5)
-  if min(v(vref)) < 0.704 * scale
+  if vecmin(v(vref)) < 0.704 * scale
     set live = 0
   end
-  if max(v(vref)) > 0.896 * scale
+  if vecmax(v(vref)) > 0.896 * scale
     set live = 0
   end
-  if min(vr1) < 0.020
+  if vecmin(vr1) < 0.020
     set live = 0
   end
-  if min(vr2) < 0.5
+  if vecmin(vr2) < 0.5
     set live = 0
   end
 
@@ -53,7 +55,7 @@ foreach c 16 0 31
     set live = 0
     let vroom = 1
   end
-  let tcx = (max(v(vref)) - min(v(vref))) / (vroom * 165) * 1e6
+  let tcx = (vecmax(v(vref)) - vecmin(v(vref))) / (vroom * 165) * 1e6
   echo "code $c VREF(27 C) $&vroom V, $&tcx ppm/C"
   if $c = 16
     set tcmain = "$&tcx"

@@ -7,9 +7,11 @@ trim: VREF at all 32 trim codes
 vsup    supply 0 dc {vdd}
 .include benches/fixture.spice
 .include cells/bravtr.spice
+.include benches/nodeset.spice
 
 .control
 set num_threads=1
+option reltol=1e-5
 save vref vdd xdut.xptat.src1 xdut.xvtp.g5 code
 
 * Code 10000 is solved first, so the sweep starts from the running state and
@@ -37,10 +39,10 @@ dc vcode 0 31 1
 * ------------------------------------------------------------------------------
 let vr1 = v(vdd) - v(xdut.xptat.src1)
 let vr2 = v(vdd) - v(xdut.xvtp.g5)
-if min(vr1) < 0.020
+if vecmin(vr1) < 0.020
   set live = 0
 end
-if min(vr2) < 0.5
+if vecmin(vr2) < 0.5
   set live = 0
 end
 if length(v(vref)) <> 32
@@ -60,9 +62,9 @@ if reach_high < reach_low
   let reach = reach_high
 end
 let err = abs(vt - 0.8) / 0.8 * 100
-let step_max = max(steps)
-let step_min = min(steps)
-let err_best = min(err)
+let step_max = vecmax(steps)
+let step_min = vecmin(steps)
+let err_best = vecmin(err)
 
 if $live = 1
   echo "reach_pct = $&reach"

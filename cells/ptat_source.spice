@@ -1,21 +1,35 @@
 * ==============================================================================
 * ptat_source.spice    PTAT current source with start-up
 * ==============================================================================
-.subckt ptat_source vdd vss ptat_gate ptat_cas l_r1=11.5 w_cb=1
+.subckt ptat_source vdd vss ptat_gate ptat_cas l_r1=10.8 w_cb=1
 
 * ------------------------------------------------------------------------------
 * PMOS pair
 * ------------------------------------------------------------------------------
 * M1 sits in its own n-well tied to src1, so R1 adds no body effect.
-XM2    pg        pg        vdd       vdd       sky130_fd_pr__pfet_g5v0d10v5 w=64  l=2  nf=4 ad=9.28 as=13.92 pd=65.16 ps=97.74
-XM1_1  ptat_gate pg        src1      src1      sky130_fd_pr__pfet_g5v0d10v5 w=64  l=2  nf=4 ad=9.28 as=13.92 pd=65.16 ps=97.74
-XM1_2  ptat_gate pg        src1      src1      sky130_fd_pr__pfet_g5v0d10v5 w=64  l=2  nf=4 ad=9.28 as=13.92 pd=65.16 ps=97.74
-XM1_3  ptat_gate pg        src1      src1      sky130_fd_pr__pfet_g5v0d10v5 w=64  l=2  nf=4 ad=9.28 as=13.92 pd=65.16 ps=97.74
-XM1_4  ptat_gate pg        src1      src1      sky130_fd_pr__pfet_g5v0d10v5 w=64  l=2  nf=4 ad=9.28 as=13.92 pd=65.16 ps=97.74
-XM1_5  ptat_gate pg        src1      src1      sky130_fd_pr__pfet_g5v0d10v5 w=64  l=2  nf=4 ad=9.28 as=13.92 pd=65.16 ps=97.74
-XM1_6  ptat_gate pg        src1      src1      sky130_fd_pr__pfet_g5v0d10v5 w=64  l=2  nf=4 ad=9.28 as=13.92 pd=65.16 ps=97.74
-XM1_7  ptat_gate pg        src1      src1      sky130_fd_pr__pfet_g5v0d10v5 w=64  l=2  nf=4 ad=9.28 as=13.92 pd=65.16 ps=97.74
-XM1_8  ptat_gate pg        src1      src1      sky130_fd_pr__pfet_g5v0d10v5 w=64  l=2  nf=4 ad=9.28 as=13.92 pd=65.16 ps=97.74
+XM2    p2        pg        vdd       vdd       sky130_fd_pr__pfet_g5v0d10v5 w=64  l=2  nf=4 ad=9.28 as=13.92 pd=65.16 ps=97.74
+XM1_1  p1        pg        src1      src1      sky130_fd_pr__pfet_g5v0d10v5 w=64  l=2  nf=4 ad=9.28 as=13.92 pd=65.16 ps=97.74
+XM1_2  p1        pg        src1      src1      sky130_fd_pr__pfet_g5v0d10v5 w=64  l=2  nf=4 ad=9.28 as=13.92 pd=65.16 ps=97.74
+XM1_3  p1        pg        src1      src1      sky130_fd_pr__pfet_g5v0d10v5 w=64  l=2  nf=4 ad=9.28 as=13.92 pd=65.16 ps=97.74
+XM1_4  p1        pg        src1      src1      sky130_fd_pr__pfet_g5v0d10v5 w=64  l=2  nf=4 ad=9.28 as=13.92 pd=65.16 ps=97.74
+XM1_5  p1        pg        src1      src1      sky130_fd_pr__pfet_g5v0d10v5 w=64  l=2  nf=4 ad=9.28 as=13.92 pd=65.16 ps=97.74
+XM1_6  p1        pg        src1      src1      sky130_fd_pr__pfet_g5v0d10v5 w=64  l=2  nf=4 ad=9.28 as=13.92 pd=65.16 ps=97.74
+XM1_7  p1        pg        src1      src1      sky130_fd_pr__pfet_g5v0d10v5 w=64  l=2  nf=4 ad=9.28 as=13.92 pd=65.16 ps=97.74
+XM1_8  p1        pg        src1      src1      sky130_fd_pr__pfet_g5v0d10v5 w=64  l=2  nf=4 ad=9.28 as=13.92 pd=65.16 ps=97.74
+
+* ------------------------------------------------------------------------------
+* PMOS cascodes
+* ------------------------------------------------------------------------------
+* Both drains of the pair sit one VSG above pcp, so M1 and M2 see the same
+* VSD at every supply. Without them DIBL in M1 moves the PTAT current by
+* about 5 %/V.
+XM2c   pg        pcp       p2        p2        sky130_fd_pr__pfet_g5v0d10v5 w=16  l=2       ad=4.64 as=4.64  pd=32.58 ps=32.58
+XM1c   ptat_gate pcp       p1        p1        sky130_fd_pr__pfet_g5v0d10v5 w=16  l=2       ad=4.64 as=4.64  pd=32.58 ps=32.58
+
+* pcp sits one weak-PMOS VSG below vdd, about 0.4 V below the pair's drains
+XMP    pcp       pcp       vdd       vdd       sky130_fd_pr__pfet_g5v0d10v5 w=2   l=10      ad=0.58 as=0.58  pd=4.58  ps=4.58
+XMDa   pcp       ptat_cas  nd        vss       sky130_fd_pr__nfet_g5v0d10v5 w=6   l=2       ad=1.74 as=1.74  pd=12.58 ps=12.58
+XMD    nd        ptat_gate vss       vss       sky130_fd_pr__nfet_g5v0d10v5 w=6   l=20      ad=1.74 as=1.74  pd=12.58 ps=12.58
 
 * ------------------------------------------------------------------------------
 * R1
@@ -38,8 +52,11 @@ XM3a_2 ptat_gate ptat_cas  n3        vss       sky130_fd_pr__nfet_g5v0d10v5 w=6 
 XM3_1  n3        ptat_gate vss       vss       sky130_fd_pr__nfet_g5v0d10v5 w=6   l=20      ad=1.74 as=1.74  pd=12.58 ps=12.58
 XM3_2  n3        ptat_gate vss       vss       sky130_fd_pr__nfet_g5v0d10v5 w=6   l=20      ad=1.74 as=1.74  pd=12.58 ps=12.58
 
-XM4a_1 pg        ptat_cas  n4        vss       sky130_fd_pr__nfet_g5v0d10v5 w=6   l=2       ad=1.74 as=1.74  pd=12.58 ps=12.58
-XM4a_2 pg        ptat_cas  n4        vss       sky130_fd_pr__nfet_g5v0d10v5 w=6   l=2       ad=1.74 as=1.74  pd=12.58 ps=12.58
+XM4a_1 x4        ptat_cas  n4        vss       sky130_fd_pr__nfet_g5v0d10v5 w=6   l=2       ad=1.74 as=1.74  pd=12.58 ps=12.58
+XM4a_2 x4        ptat_cas  n4        vss       sky130_fd_pr__nfet_g5v0d10v5 w=6   l=2       ad=1.74 as=1.74  pd=12.58 ps=12.58
+* XM4b drops about 1 V, so M4a never sees more than about 3 V at 5.5 V and its
+* impact-ionisation current stays out of M2.
+XM4b   pg        pg        x4        vss       sky130_fd_pr__nfet_g5v0d10v5 w=12  l=2       ad=3.48 as=3.48  pd=24.58 ps=24.58
 XM4_1  n4        ptat_gate vss       vss       sky130_fd_pr__nfet_g5v0d10v5 w=6   l=20      ad=1.74 as=1.74  pd=12.58 ps=12.58
 XM4_2  n4        ptat_gate vss       vss       sky130_fd_pr__nfet_g5v0d10v5 w=6   l=20      ad=1.74 as=1.74  pd=12.58 ps=12.58
 
