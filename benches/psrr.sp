@@ -40,14 +40,14 @@ end
 ac dec 20 1 100meg
 let gain = v(vref) / v(vdd)
 let rej = -db(gain)
-let rej1 = 0
-let rej10 = 0
-meas ac rej1 find rej at=1meg
-meas ac rej10 find rej at=10meg
-if rej1 = 0
+* 20 points a decade from 1 Hz put 1 MHz at point 120 and 10 MHz at 140
+let f = frequency
+let rej1 = rej[120]
+let rej10 = rej[140]
+if abs(f[120] - 1e6) > 1
   set live = 0
 end
-if rej10 = 0
+if abs(f[140] - 1e7) > 10
   set live = 0
 end
 

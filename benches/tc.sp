@@ -19,44 +19,51 @@ set tcmain = 0
 set tcends = 0
 
 * ------------------------------------------------------------------------------
-* Sweep each code
+* One operating point per temperature and code
 * ------------------------------------------------------------------------------
-* The window at the end codes is scaled by their nominal tap ratio (code 00000
-* is 0.885 and code 11111 is 1.117 of code 10000).
+* Each point is solved afresh from the nodesets. A DC sweep of temperature
+* steps too far for Newton and falls back on gmin stepping, which can land on
+* a false solution of the poly resistor model.
+* The window at the end codes is scaled by their nominal tap ratio (111.9 and
+* 142.9 units against 127.9 at code 10000).
 foreach c 16 0 31
-  alter vcode dc = $c
-  dc temp -40 125 5
+  alterparam code = $c
+  reset
+  let scale = (111.9 + $c) / 127.9
+  set vmax = -1
+  set vmin = 10
+  set vroom = 1
+  foreach t -40 -35 -30 -25 -20 -15 -10 -5 0 5 10 15 20 25 27 30 35 40 45 50 55 60 65 70 75 80 85 90 95 100 105 110 115 120 125
+    option temp = $t
+    op
+    let vr = v(vref)
+    let vr1 = v(vdd) - v(xdut.xptat.src1)
+    let vr2 = v(vdd) - v(xdut.xvtp.g5)
+    if vr < 0.704 * scale
+      set live = 0
+    end
+    if vr > 0.896 * scale
+      set live = 0
+    end
+    if vr1 < 0.020
+      set live = 0
+    end
+    if vr2 < 0.5
+      set live = 0
+    end
+    if vr > $vmax
+      set vmax = "$&vr"
+    end
+    if vr < $vmin
+      set vmin = "$&vr"
+    end
+    if $t = 27
+      set vroom = "$&vr"
+    end
+    destroy
+  end
 
-  let scale = 1
-  if $c = 0
-    let scale = 0.885
-  end
-  if $c = 31
-    let scale = 1.117
-  end
-  let vr1 = v(vdd) - v(xdut.xptat.src1)
-  let vr2 = v(vdd) - v(xdut.xvtp.g5)
-  if vecmin(v(vref)) < 0.704 * scale
-    set live = 0
-  end
-  if vecmax(v(vref)) > 0.896 * scale
-    set live = 0
-  end
-  if vecmin(vr1) < 0.020
-    set live = 0
-  end
-  if vecmin(vr2) < 0.5
-    set live = 0
-  end
-
-  let vroom = 0
-  meas dc vroom find v(vref) at=27
-  if vroom < 0.5
-    set live = 0
-    let vroom = 1
-  end
-  let tcx = (vecmax(v(vref)) - vecmin(v(vref))) / (vroom * 165) * 1e6
-  echo "code $c VREF(27 C) $&vroom V, $&tcx ppm/C"
+  let tcx = ($vmax - $vmin) / ($vroom * 165) * 1e6
   if $c = 16
     set tcmain = "$&tcx"
   else

@@ -12,59 +12,76 @@ vsup    supply 0 dc {vdd}
 .control
 set num_threads=1
 option reltol=1e-5
-save vref vdd xdut.xptat.src1 xdut.xvtp.g5 code
+save vref vdd xdut.xptat.src1 xdut.xvtp.g5
 
-* Code 10000 is solved first, so the sweep starts from the running state and
-* continues code by code from each previous solution.
-op
-let vr1 = v(vdd) - v(xdut.xptat.src1)
-let vr2 = v(vdd) - v(xdut.xvtp.g5)
+* ------------------------------------------------------------------------------
+* One operating point per code
+* ------------------------------------------------------------------------------
+* The window is scaled by each code's nominal tap ratio (111.9 + code units
+* against 127.9 at code 10000).
 set live = 1
-if v(vref) < 0.704
-  set live = 0
+set vfirst = 0
+set vlast = 0
+set previous = 0
+set stepmax = -1
+set stepmin = 1
+set errmin = 100
+foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
+  alterparam code = $c
+  reset
+  op
+  let scale = (111.9 + $c) / 127.9
+  let vr = v(vref)
+  let vr1 = v(vdd) - v(xdut.xptat.src1)
+  let vr2 = v(vdd) - v(xdut.xvtp.g5)
+  if vr < 0.704 * scale
+    set live = 0
+  end
+  if vr > 0.896 * scale
+    set live = 0
+  end
+  if vr1 < 0.020
+    set live = 0
+  end
+  if vr2 < 0.5
+    set live = 0
+  end
+
+  if $c = 0
+    set vfirst = "$&vr"
+  else
+    let step = vr - $previous
+    if step > $stepmax
+      set stepmax = "$&step"
+    end
+    if step < $stepmin
+      set stepmin = "$&step"
+    end
+  end
+  if $c = 31
+    set vlast = "$&vr"
+  end
+  set previous = "$&vr"
+  let err = abs(vr - 0.8) / 0.8 * 100
+  if err < $errmin
+    set errmin = "$&err"
+  end
+  destroy
 end
-if v(vref) > 0.896
-  set live = 0
-end
-if vr1 < 0.020
-  set live = 0
-end
-if vr2 < 0.5
-  set live = 0
-end
-dc vcode 0 31 1
 
 * ------------------------------------------------------------------------------
-* Every code live
+* Reach and steps over the midpoint of the end codes
 * ------------------------------------------------------------------------------
-let vr1 = v(vdd) - v(xdut.xptat.src1)
-let vr2 = v(vdd) - v(xdut.xvtp.g5)
-if vecmin(vr1) < 0.020
-  set live = 0
-end
-if vecmin(vr2) < 0.5
-  set live = 0
-end
-if length(v(vref)) <> 32
-  set live = 0
-end
-
-* ------------------------------------------------------------------------------
-* Reach, steps and best code
-* ------------------------------------------------------------------------------
-let vt = v(vref)
-let mid = (vt[0] + vt[31]) / 2
-let steps = (vt[1,31] - vt[0,30]) / mid * 100
-let reach_low  = (mid - vt[0]) / mid * 100
-let reach_high = (vt[31] - mid) / mid * 100
+let mid = ($vfirst + $vlast) / 2
+let reach_low  = (mid - $vfirst) / mid * 100
+let reach_high = ($vlast - mid) / mid * 100
 let reach = reach_low
 if reach_high < reach_low
   let reach = reach_high
 end
-let err = abs(vt - 0.8) / 0.8 * 100
-let step_max = vecmax(steps)
-let step_min = vecmin(steps)
-let err_best = vecmin(err)
+let step_max = $stepmax / mid * 100
+let step_min = $stepmin / mid * 100
+let err_best = $errmin
 
 if $live = 1
   echo "reach_pct = $&reach"
