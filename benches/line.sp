@@ -15,6 +15,16 @@ option reltol=1e-5
 save vref vdd xdut.xptat.src1 xdut.xvtp.g5
 
 * ------------------------------------------------------------------------------
+* Nodesets at the run's temperature
+* ------------------------------------------------------------------------------
+* An instance reports the circuit temperature only after an analysis.
+op
+let tcircuit = @rsup[temp]
+alterparam tnode = $&tcircuit
+reset
+destroy all
+
+* ------------------------------------------------------------------------------
 * One operating point per supply
 * ------------------------------------------------------------------------------
 * The supply is stepped through the parameter vdd, so the nodesets follow it

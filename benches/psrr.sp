@@ -11,7 +11,18 @@ vsup    supply 0 dc {vdd} ac 1
 
 .control
 set num_threads=1
+option reltol=1e-5
 save vref vdd xdut.xptat.src1 xdut.xvtp.g5
+
+* ------------------------------------------------------------------------------
+* Nodesets at the run's temperature
+* ------------------------------------------------------------------------------
+* An instance reports the circuit temperature only after an analysis.
+op
+let tcircuit = @rsup[temp]
+alterparam tnode = $&tcircuit
+reset
+destroy all
 
 * ------------------------------------------------------------------------------
 * Operating point first

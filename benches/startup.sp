@@ -33,7 +33,7 @@ let last = length(v(vref)) - 1
 let vfinal = v(vref)[last]
 let outside = abs(v(vref) - vfinal) > 0.01 * vfinal
 let position = vector(length(outside))
-let lastout = max(outside * position)
+let lastout = vecmax(outside * position)
 let settle = time[lastout + 1] * 1e6
 
 set live = 1

@@ -21,19 +21,20 @@ set tcends = 0
 * ------------------------------------------------------------------------------
 * One operating point per temperature and code
 * ------------------------------------------------------------------------------
-* Each point is solved afresh from the nodesets. A DC sweep of temperature
-* steps too far for Newton and falls back on gmin stepping, which can land on
-* a false solution of the poly resistor model.
+* Each point is solved afresh from the nodesets at its own temperature. A DC
+* sweep of temperature restarts Newton at every point, falls back on gmin
+* stepping and can land on a false solution of the poly resistor model.
 * The window at the end codes is scaled by their nominal tap ratio (111.9 and
 * 142.9 units against 127.9 at code 10000).
 foreach c 16 0 31
   alterparam code = $c
-  reset
   let scale = (111.9 + $c) / 127.9
   set vmax = -1
   set vmin = 10
   set vroom = 1
   foreach t -40 -35 -30 -25 -20 -15 -10 -5 0 5 10 15 20 25 27 30 35 40 45 50 55 60 65 70 75 80 85 90 95 100 105 110 115 120 125
+    alterparam tnode = $t
+    reset
     option temp = $t
     op
     let vr = v(vref)

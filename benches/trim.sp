@@ -17,6 +17,8 @@ save vref vdd xdut.xptat.src1 xdut.xvtp.g5
 * ------------------------------------------------------------------------------
 * One operating point per code
 * ------------------------------------------------------------------------------
+* The code is changed with alter, never with alterparam and reset, because a
+* reset draws a new mismatch sample.
 * The window is scaled by each code's nominal tap ratio (111.9 + code units
 * against 127.9 at code 10000).
 set live = 1
@@ -27,8 +29,7 @@ set stepmax = -1
 set stepmin = 1
 set errmin = 100
 foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
-  alterparam code = $c
-  reset
+  alter vcode dc = $c
   op
   let scale = (111.9 + $c) / 127.9
   let vr = v(vref)
