@@ -25,11 +25,18 @@ CONTROL = """\
 vsup    supply 0 dc {{vdd}}
 .include {root}/benches/fixture.spice
 .include {root}/cells/bravtr.spice
+.include {root}/benches/nodeset.spice
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+option reltol=1e-5
+op
+let tcircuit = @rsup[temp]
+alterparam tnode = $&tcircuit
+reset
+destroy all
 save vref vdd xdut.xptat.src1 xdut.xvtp.g5 xdut.xvtp.{net} xdut.xvtp.{net}_loop v.xdut.xvtp.vloopprobe#branch
 op
 let vr1 = v(vdd) - v(xdut.xptat.src1)

@@ -60,7 +60,8 @@ def parse(text):
     nodes = {}
     for line in text.splitlines():
         match = LINE.match(line.strip())
-        if match and "#" not in match.group(1):
+        # nets of the project's own cells only, not the kit models' inner nodes
+        if match and "#" not in match.group(1) and match.group(1).count(".") <= 2:
             nodes[match.group(1)] = float(match.group(2))
     return nodes
 

@@ -1,7 +1,7 @@
 * ==============================================================================
 * ptat_source.spice    PTAT current source with start-up
 * ==============================================================================
-.subckt ptat_source vdd vss ptat_gate ptat_cas l_r1=10.8 w_cb=1
+.subckt ptat_source vdd vss ptat_gate ptat_cas
 
 * ------------------------------------------------------------------------------
 * PMOS pair
@@ -36,13 +36,13 @@ XMD    nd        ptat_gate vss       vss       sky130_fd_pr__nfet_g5v0d10v5 w=6 
 * ------------------------------------------------------------------------------
 * Seven units of 1p41, l=10 (14.8 kohm each), 103.7 kohm in all. Change the
 * count or l here to tune the PTAT current.
-XR1_1  vdd       r1_1      vss       sky130_fd_pr__res_xhigh_po_1p41 l={l_r1}
-XR1_2  r1_1      r1_2      vss       sky130_fd_pr__res_xhigh_po_1p41 l={l_r1}
-XR1_3  r1_2      r1_3      vss       sky130_fd_pr__res_xhigh_po_1p41 l={l_r1}
-XR1_4  r1_3      r1_4      vss       sky130_fd_pr__res_xhigh_po_1p41 l={l_r1}
-XR1_5  r1_4      r1_5      vss       sky130_fd_pr__res_xhigh_po_1p41 l={l_r1}
-XR1_6  r1_5      r1_6      vss       sky130_fd_pr__res_xhigh_po_1p41 l={l_r1}
-XR1_7  r1_6      src1      vss       sky130_fd_pr__res_xhigh_po_1p41 l={l_r1}
+XR1_1  vdd       r1_1      vss       sky130_fd_pr__res_xhigh_po_1p41 l=10.8
+XR1_2  r1_1      r1_2      vss       sky130_fd_pr__res_xhigh_po_1p41 l=10.8
+XR1_3  r1_2      r1_3      vss       sky130_fd_pr__res_xhigh_po_1p41 l=10.8
+XR1_4  r1_3      r1_4      vss       sky130_fd_pr__res_xhigh_po_1p41 l=10.8
+XR1_5  r1_4      r1_5      vss       sky130_fd_pr__res_xhigh_po_1p41 l=10.8
+XR1_6  r1_5      r1_6      vss       sky130_fd_pr__res_xhigh_po_1p41 l=10.8
+XR1_7  r1_6      src1      vss       sky130_fd_pr__res_xhigh_po_1p41 l=10.8
 
 * ------------------------------------------------------------------------------
 * NMOS cascode mirror
@@ -64,7 +64,7 @@ XM4_2  n4        ptat_gate vss       vss       sky130_fd_pr__nfet_g5v0d10v5 w=6 
 * Cascode bias
 * ------------------------------------------------------------------------------
 XMB    ptat_cas  pg        vdd       vdd       sky130_fd_pr__pfet_g5v0d10v5 w=32  l=2  nf=2 ad=4.64 as=9.28  pd=32.58 ps=65.16
-XMC    ptat_cas  ptat_cas  vss       vss       sky130_fd_pr__nfet_g5v0d10v5 w={w_cb} l=20    ad=0.58 as=0.58  pd=4.58  ps=4.58
+XMC    ptat_cas  ptat_cas  vss       vss       sky130_fd_pr__nfet_g5v0d10v5 w=1   l=20    ad=0.58 as=0.58  pd=4.58  ps=4.58
 XMI2   ptat_cas  su        vdd       vdd       sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4     ad=0.12 as=0.12  pd=1.42  ps=1.42
 
 * ------------------------------------------------------------------------------

@@ -1,7 +1,7 @@
 * ==============================================================================
 * vtp_source.spice    |VTP|-referenced self-biased current with start-up
 * ==============================================================================
-.subckt vtp_source vdd vss vtp_gate vtp_cas l_r2=42.3 w_cc=30 w_cb=1
+.subckt vtp_source vdd vss vtp_gate vtp_cas
 
 * ------------------------------------------------------------------------------
 * M5 and R2, I = VSG5 / R2
@@ -11,26 +11,26 @@
 XM5    d5        g5        vdd       vdd  sky130_fd_pr__pfet_g5v0d10v5 w=240 l=2  nf=12 ad=34.8 as=41.76 pd=261.2 ps=290.3
 
 * 20 units of 1p41, about 60 kohm each, 1.2 Mohm in all
-XR2_1  vdd       r2_1      vss  sky130_fd_pr__res_xhigh_po_1p41 l={l_r2}
-XR2_2  r2_1      r2_2      vss  sky130_fd_pr__res_xhigh_po_1p41 l={l_r2}
-XR2_3  r2_2      r2_3      vss  sky130_fd_pr__res_xhigh_po_1p41 l={l_r2}
-XR2_4  r2_3      r2_4      vss  sky130_fd_pr__res_xhigh_po_1p41 l={l_r2}
-XR2_5  r2_4      r2_5      vss  sky130_fd_pr__res_xhigh_po_1p41 l={l_r2}
-XR2_6  r2_5      r2_6      vss  sky130_fd_pr__res_xhigh_po_1p41 l={l_r2}
-XR2_7  r2_6      r2_7      vss  sky130_fd_pr__res_xhigh_po_1p41 l={l_r2}
-XR2_8  r2_7      r2_8      vss  sky130_fd_pr__res_xhigh_po_1p41 l={l_r2}
-XR2_9  r2_8      r2_9      vss  sky130_fd_pr__res_xhigh_po_1p41 l={l_r2}
-XR2_10 r2_9      r2_10     vss  sky130_fd_pr__res_xhigh_po_1p41 l={l_r2}
-XR2_11 r2_10     r2_11     vss  sky130_fd_pr__res_xhigh_po_1p41 l={l_r2}
-XR2_12 r2_11     r2_12     vss  sky130_fd_pr__res_xhigh_po_1p41 l={l_r2}
-XR2_13 r2_12     r2_13     vss  sky130_fd_pr__res_xhigh_po_1p41 l={l_r2}
-XR2_14 r2_13     r2_14     vss  sky130_fd_pr__res_xhigh_po_1p41 l={l_r2}
-XR2_15 r2_14     r2_15     vss  sky130_fd_pr__res_xhigh_po_1p41 l={l_r2}
-XR2_16 r2_15     r2_16     vss  sky130_fd_pr__res_xhigh_po_1p41 l={l_r2}
-XR2_17 r2_16     r2_17     vss  sky130_fd_pr__res_xhigh_po_1p41 l={l_r2}
-XR2_18 r2_17     r2_18     vss  sky130_fd_pr__res_xhigh_po_1p41 l={l_r2}
-XR2_19 r2_18     r2_19     vss  sky130_fd_pr__res_xhigh_po_1p41 l={l_r2}
-XR2_20 r2_19     g5        vss  sky130_fd_pr__res_xhigh_po_1p41 l={l_r2}
+XR2_1  vdd       r2_1      vss  sky130_fd_pr__res_xhigh_po_1p41 l=42.3
+XR2_2  r2_1      r2_2      vss  sky130_fd_pr__res_xhigh_po_1p41 l=42.3
+XR2_3  r2_2      r2_3      vss  sky130_fd_pr__res_xhigh_po_1p41 l=42.3
+XR2_4  r2_3      r2_4      vss  sky130_fd_pr__res_xhigh_po_1p41 l=42.3
+XR2_5  r2_4      r2_5      vss  sky130_fd_pr__res_xhigh_po_1p41 l=42.3
+XR2_6  r2_5      r2_6      vss  sky130_fd_pr__res_xhigh_po_1p41 l=42.3
+XR2_7  r2_6      r2_7      vss  sky130_fd_pr__res_xhigh_po_1p41 l=42.3
+XR2_8  r2_7      r2_8      vss  sky130_fd_pr__res_xhigh_po_1p41 l=42.3
+XR2_9  r2_8      r2_9      vss  sky130_fd_pr__res_xhigh_po_1p41 l=42.3
+XR2_10 r2_9      r2_10     vss  sky130_fd_pr__res_xhigh_po_1p41 l=42.3
+XR2_11 r2_10     r2_11     vss  sky130_fd_pr__res_xhigh_po_1p41 l=42.3
+XR2_12 r2_11     r2_12     vss  sky130_fd_pr__res_xhigh_po_1p41 l=42.3
+XR2_13 r2_12     r2_13     vss  sky130_fd_pr__res_xhigh_po_1p41 l=42.3
+XR2_14 r2_13     r2_14     vss  sky130_fd_pr__res_xhigh_po_1p41 l=42.3
+XR2_15 r2_14     r2_15     vss  sky130_fd_pr__res_xhigh_po_1p41 l=42.3
+XR2_16 r2_15     r2_16     vss  sky130_fd_pr__res_xhigh_po_1p41 l=42.3
+XR2_17 r2_16     r2_17     vss  sky130_fd_pr__res_xhigh_po_1p41 l=42.3
+XR2_18 r2_17     r2_18     vss  sky130_fd_pr__res_xhigh_po_1p41 l=42.3
+XR2_19 r2_18     r2_19     vss  sky130_fd_pr__res_xhigh_po_1p41 l=42.3
+XR2_20 r2_19     g5        vss  sky130_fd_pr__res_xhigh_po_1p41 l=42.3
 
 * ------------------------------------------------------------------------------
 * Follower M6
@@ -62,13 +62,13 @@ XM7a_3 d5        vtp_cas   n7        vss  sky130_fd_pr__nfet_g5v0d10v5 w=8   l=2
 * ------------------------------------------------------------------------------
 * M5's drain is the dominant pole of the M5-M6 loop. The capacitor returns to
 * vdd, so d5 follows the supply together with g5 and M6 sees little ripple.
-XCC    d5        vdd            sky130_fd_pr__cap_mim_m3_1 w={w_cc} l={w_cc}
+XCC    d5        vdd            sky130_fd_pr__cap_mim_m3_1 w=30  l=30
 
 * ------------------------------------------------------------------------------
 * Cascode bias
 * ------------------------------------------------------------------------------
 XMB    vtp_cas   g5        vdd       vdd  sky130_fd_pr__pfet_g5v0d10v5 w=60  l=2  nf=3  ad=8.7  as=11.6  pd=65.7  ps=87.6
-XMC    vtp_cas   vtp_cas     vss       vss  sky130_fd_pr__nfet_g5v0d10v5 w={w_cb} l=20 ad=0.58 as=0.58 pd=4.58  ps=4.58
+XMC    vtp_cas   vtp_cas     vss       vss  sky130_fd_pr__nfet_g5v0d10v5 w=1   l=20 ad=0.58 as=0.58 pd=4.58  ps=4.58
 XMI2   vtp_cas   su        vdd       vdd  sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4      ad=0.12 as=0.12 pd=1.42  ps=1.42
 
 * ------------------------------------------------------------------------------
