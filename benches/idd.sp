@@ -11,6 +11,7 @@ vsup    supply 0 pwl (0 0 10u {vdd})
 .control
 set num_threads=1
 save vref vdd xdut.xptat.src1 xdut.xvtp.g5 vsup#branch
+option method=gear
 tran 0.1u 300u 0 1u uic
 
 let vr1 = v(vdd) - v(xdut.xptat.src1)

@@ -4,7 +4,7 @@ psrr: supply rejection by AC sweep, output filter included
 * ==============================================================================
 
 .param code = 16
-vsup    supply 0 dc {vdd} ac 1
+vsup    supply 0 dc {vdd} ac 1 pwl (0 0 10u {vdd})
 .include benches/fixture.spice
 .include cells/bravtr.spice
 .include benches/nodeset.spice
@@ -15,27 +15,47 @@ option reltol=1e-5
 save vref vdd xdut.xptat.src1 xdut.xvtp.g5
 
 * ------------------------------------------------------------------------------
-* Nodesets at the run's temperature
+* Start-up from the dead state
 * ------------------------------------------------------------------------------
-* An instance reports the circuit temperature only after an analysis.
-op
+* The nodesets would find the running state even where the start-up fails,
+* so the AC sweep only counts if a ramp from 0 V reaches the same state.
+option method=gear
+tran 0.1u 300u 0 1u uic
+let last = length(v(vref)) - 1
+let vend = v(vref)[last]
+let r1end = v(vdd)[last] - v(xdut.xptat.src1)[last]
+let r2end = v(vdd)[last] - v(xdut.xvtp.g5)[last]
+* plain variables survive the reset, vectors do not
+set vstart = "$&vend"
+set r1start = "$&r1end"
+set r2start = "$&r2end"
 let tcircuit = @rsup[temp]
 alterparam tnode = $&tcircuit
 reset
 destroy all
 
 * ------------------------------------------------------------------------------
-* Operating point first
+* Operating point
 * ------------------------------------------------------------------------------
 op
+let vop = v(vref)
+set vopval = "$&vop"
 let vr1 = v(vdd) - v(xdut.xptat.src1)
 let vr2 = v(vdd) - v(xdut.xvtp.g5)
-let vop = v(vref)
 set live = 1
-if vop < 0.704
+if $vstart < 0.704
   set live = 0
 end
-if vop > 0.896
+if $vstart > 0.896
+  set live = 0
+end
+if $r1start < 0.020
+  set live = 0
+end
+if $r2start < 0.5
+  set live = 0
+end
+if abs(vop - $vstart) > 0.01 * $vstart
   set live = 0
 end
 if vr1 < 0.020
@@ -51,6 +71,7 @@ end
 ac dec 20 1 100meg
 let gain = v(vref) / v(vdd)
 let rej = -db(gain)
+
 * 20 points a decade from 1 Hz put 1 MHz at point 120 and 10 MHz at 140
 let f = frequency
 let rej1 = rej[120]
@@ -66,7 +87,7 @@ if $live = 1
   echo "rej_1meg_db = $&rej1"
   echo "rej_10meg_db = $&rej10"
 else
-  echo "no figure: VREF $&vop V at the operating point, or a sweep point missing"
+  echo "no figure: VREF $vstart V after the ramp and $vopval V at the operating point"
 end
 .endc
 .end

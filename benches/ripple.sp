@@ -12,6 +12,7 @@ vsine   supply ramp sin (0 0.1 1meg 100u)
 .control
 set num_threads=1
 save vref vdd xdut.xptat.src1 xdut.xvtp.g5
+option method=gear
 tran 5n 140u 0 25n
 
 * ------------------------------------------------------------------------------

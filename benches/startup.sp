@@ -13,6 +13,7 @@ set num_threads=1
 save vref vdd xdut.xptat.src1 xdut.xvtp.g5
 
 * Every node starts at 0 V, so both loops begin in their zero-current state.
+option method=gear
 tran 0.1u 600u 0 1u uic
 
 * ------------------------------------------------------------------------------
@@ -31,10 +32,17 @@ let ptat = r1mid * 1000
 * ------------------------------------------------------------------------------
 let last = length(v(vref)) - 1
 let vfinal = v(vref)[last]
-let outside = abs(v(vref) - vfinal) > 0.01 * vfinal
-let position = vector(length(outside))
-let lastout = vecmax(outside * position)
-let settle = time[lastout + 1] * 1e6
+* last sample outside 1 % of the final value, searched from the end
+let vv = v(vref)
+let tt = time
+let k = last
+while k > 0
+  if abs(vv[k] - vfinal) > 0.01 * vfinal
+    break
+  end
+  let k = k - 1
+end
+let settle = tt[k + 1] * 1e6
 
 set live = 1
 if vfinal < 0.704

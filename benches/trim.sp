@@ -15,10 +15,20 @@ option reltol=1e-5
 save vref vdd xdut.xptat.src1 xdut.xvtp.g5
 
 * ------------------------------------------------------------------------------
+* Nodesets at the run's temperature
+* ------------------------------------------------------------------------------
+* An instance reports the circuit temperature only after an analysis. The
+* reset keeps the run's mismatch sample.
+op
+let tcircuit = @rsup[temp]
+alterparam tnode = $&tcircuit
+reset
+destroy all
+
+* ------------------------------------------------------------------------------
 * One operating point per code
 * ------------------------------------------------------------------------------
-* The code is changed with alter, never with alterparam and reset, because a
-* reset draws a new mismatch sample.
+* The code is changed with alter, so each point starts from the nodesets.
 * The window is scaled by each code's nominal tap ratio (111.9 + code units
 * against 127.9 at code 10000).
 set live = 1

@@ -22,9 +22,10 @@ XM1_8  p1        pg        src1      src1      sky130_fd_pr__pfet_g5v0d10v5 w=64
 * ------------------------------------------------------------------------------
 * Both drains of the pair sit one VSG above pcp, so M1 and M2 see the same
 * VSD at every supply. Without them DIBL in M1 moves the PTAT current by
-* about 5 %/V.
-XM2c   pg        pcp       p2        p2        sky130_fd_pr__pfet_g5v0d10v5 w=16  l=2       ad=4.64 as=4.64  pd=32.58 ps=32.58
-XM1c   ptat_gate pcp       p1        p1        sky130_fd_pr__pfet_g5v0d10v5 w=16  l=2       ad=4.64 as=4.64  pd=32.58 ps=32.58
+* about 5 %/V. L=4, because at L=2 the kit's ss model gives 0.3 uA of impact
+* ionisation current at -40 C and 4 V.
+XM2c   pg        pcp       p2        p2        sky130_fd_pr__pfet_g5v0d10v5 w=32  l=4       ad=9.28 as=9.28  pd=64.58 ps=64.58
+XM1c   ptat_gate pcp       p1        p1        sky130_fd_pr__pfet_g5v0d10v5 w=32  l=4       ad=9.28 as=9.28  pd=64.58 ps=64.58
 
 * pcp sits one weak-PMOS VSG below vdd, about 0.4 V below the pair's drains
 XMP    pcp       pcp       vdd       vdd       sky130_fd_pr__pfet_g5v0d10v5 w=2   l=10      ad=0.58 as=0.58  pd=4.58  ps=4.58

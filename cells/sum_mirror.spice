@@ -32,9 +32,9 @@ XM16   hv_x      vtp_gate  vss       vss sky130_fd_pr__nfet_g5v0d10v5 w=8  l=17 
 * Summing PMOS mirror
 * ------------------------------------------------------------------------------
 XM11   diode_x   sum       vdd       vdd sky130_fd_pr__pfet_g5v0d10v5 w=16 l=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 256 um2 for matching, 0.2 V overdrive
-XM11a  sum       pcas      diode_x   vdd sky130_fd_pr__pfet_g5v0d10v5 w=16 l=2  nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ low VSG cascode
+XM11a  sum       pcas      diode_x   vdd sky130_fd_pr__pfet_g5v0d10v5 w=32 l=4  nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ L=4, the L=2 bin gives 0.3 uA isub at ss, -40 C
 XM12   out_x     sum       vdd       vdd sky130_fd_pr__pfet_g5v0d10v5 w=16 l=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matches M11
-XM12a  tap31     pcas      out_x     vdd sky130_fd_pr__pfet_g5v0d10v5 w=16 l=2  nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matches M11a
+XM12a  tap31     pcas      out_x     vdd sky130_fd_pr__pfet_g5v0d10v5 w=32 l=4  nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ matches M11a
 
 * ------------------------------------------------------------------------------
 * PMOS cascode bias

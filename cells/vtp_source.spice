@@ -35,8 +35,10 @@ XR2_20 r2_19     g5        vss  sky130_fd_pr__res_xhigh_po_1p41 l=42.3
 * ------------------------------------------------------------------------------
 * Follower M6
 * ------------------------------------------------------------------------------
-* Own n-well tied to g5, so no body effect eats the headroom under M5.
-XM6    vtp_gate  d5        g5        g5   sky130_fd_pr__pfet_g5v0d10v5 w=120 l=2  nf=6  ad=17.4 as=20.88 pd=130.9 ps=145.2
+* Own n-well tied to g5, so no body effect eats the headroom under M5. L=4,
+* because M6 sees up to 3.7 V and the kit's ss model gives L=2 devices 0.3 uA of
+* impact ionisation current there at -40 C.
+XM6    vtp_gate  d5        g5        g5   sky130_fd_pr__pfet_g5v0d10v5 w=240 l=4  nf=12 ad=34.8 as=41.76 pd=261.2 ps=290.3
 
 * ------------------------------------------------------------------------------
 * NMOS mirror, 3 units each side
