@@ -20,7 +20,7 @@ save vref vdd xdut.xptat.src1 xdut.xvtp.g5
 * The nodesets would find the running state even where the start-up fails,
 * so the AC sweep only counts if a ramp from 0 V reaches the same state.
 option method=gear
-tran 0.1u 300u 0 1u uic
+tran 0.1u 300u 0 0.5u uic
 let last = length(v(vref)) - 1
 let vend = v(vref)[last]
 let r1end = v(vdd)[last] - v(xdut.xptat.src1)[last]

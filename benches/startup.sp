@@ -14,7 +14,7 @@ save vref vdd xdut.xptat.src1 xdut.xvtp.g5
 
 * Every node starts at 0 V, so both loops begin in their zero-current state.
 option method=gear
-tran 0.1u 600u 0 1u uic
+tran 0.1u 600u 0 0.5u uic
 
 * ------------------------------------------------------------------------------
 * Loops at 300 us

@@ -12,7 +12,7 @@ vsup    supply 0 pwl (0 0 10u {vdd})
 set num_threads=1
 save vref vdd xdut.xptat.src1 xdut.xvtp.g5
 option method=gear
-tran 0.1u 300u 0 1u
+tran 0.1u 300u 0 0.5u
 
 * ------------------------------------------------------------------------------
 * Operating window at the end of the run
