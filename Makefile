@@ -7,7 +7,7 @@ BENCHES  := vref tc trim line psrr ripple startup idd tc_rtc loop
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON   ?= python3
 
-.PHONY: all check test signoff kit headroom crossings clean
+.PHONY: all check test signoff kit headroom nodeset clean
 
 # ------------------------------------------------------------------------------
 # Benches at the typical corner
@@ -46,7 +46,11 @@ kit:
 	done
 
 headroom:
-	signoff sim $(CONFIG) headroom --corner slow_cold
+	signoff sim $(CONFIG) headroom --corner slow_cold --schematic
+
+# rerun after any change to the cells
+nodeset:
+	$(PYTHON) benches/nodeset.py
 
 clean:
 	rm -rf build

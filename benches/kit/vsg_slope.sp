@@ -6,7 +6,7 @@ vsg_slope: M5 VSG in the loop configuration and PTAT pair slope factor
 .param w5   = 240
 .param l5   = 2
 .param nf5  = 12
-.param r2   = 1.2e6
+.param r2   = 1.25e6
 .param wu   = 64
 .param lu   = 2
 .param nfu  = 4
@@ -20,7 +20,9 @@ vsg_slope: M5 VSG in the loop configuration and PTAT pair slope factor
 vsup  vdd 0 {vdd}
 xm5   g5 g5 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w={w5} l={l5} nf={nf5}
 +     ad={w5*0.29} as={w5*0.29} pd={2*w5+2*nf5*0.29} ps={2*w5+2*nf5*0.29}
-bloop g5 0 i = v(vdd, g5) / {r2}
+* The floor of 0.6 V removes the loop's zero-current solution. It never acts
+* at the operating point, where VSG5 is above 0.8 V at every corner.
+bloop g5 0 i = max(v(vdd, g5), 0.6) / {r2}
 
 * same device at a fixed 1 uA
 xm5f  g5f g5f vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w={w5} l={l5} nf={nf5}
@@ -39,7 +41,7 @@ iu8   gu8 0 {iu/8}
 
 .control
 set num_threads=1
-let r2 = 1.2e6
+let r2 = 1.25e6
 save vdd g5 g5f gu1 gu8
 dc temp -40 125 5
 

@@ -1,0 +1,98 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# headroom.py    VDS less VDSAT of every analog MOS
+# ==============================================================================
+
+import re
+import sys
+
+from command_bench import (BenchError, environment, fail, run_ngspice)
+
+INSTANCES = {"ptat_source": "xptat", "vtp_source": "xvtp",
+             "sum_mirror": "xsum", "output_filter": "xfilter"}
+MOS = re.compile(r"^(x\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+"
+                 r"sky130_fd_pr__([np])fet_g5v0d10v5\b", re.IGNORECASE)
+
+# Switches, logic and start-up devices are on or off by design, and diodes
+# are saturated by construction.
+SKIPPED = re.compile(r"^x(s\d|i\d|ms$|mn$|mi\d)", re.IGNORECASE)
+VALUE = re.compile(r"^@m\.(\S+)\.msky130_fd_pr__[np]fet_g5v0d10v5\[(\w+)\]\s*=\s*(\S+)")
+
+CONTROL = """\
+.param code = 16
+vsup    supply 0 dc {{vdd}}
+.include {root}/benches/fixture.spice
+.include {root}/cells/bravtr.spice
+.include {root}/benches/nodeset.spice
+.control
+set num_threads=1
+option reltol=1e-5
+op
+let tcircuit = @rsup[temp]
+alterparam tnode = $&tcircuit
+reset
+op
+print v(vref) v(vdd)-v(xdut.xptat.src1) v(vdd)-v(xdut.xvtp.g5)
+{prints}
+.endc
+.end
+"""
+
+
+def devices(netlist):
+    """(path, kind) of every MOS that must stay saturated."""
+    found, cell = [], None
+    for line in netlist.splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            cell = words[1].lower()
+        elif words and words[0].lower() == ".ends":
+            cell = None
+        elif cell in INSTANCES:
+            match = MOS.match(line.strip())
+            if not match:
+                continue
+            name, drain, gate = (match.group(i).lower() for i in (1, 2, 3))
+            if SKIPPED.match(name) or drain == gate:
+                continue
+            found.append((f"xdut.{INSTANCES[cell]}.{name}", match.group(6).lower()))
+    return found
+
+
+def main():
+    from command_bench import ROOT
+    try:
+        header, netlist, folder = environment()
+        mos = devices(netlist.read_text())
+        if not mos:
+            raise BenchError("no MOS found in the netlist")
+        prints = "\n".join(
+            f"print @m.{path}.msky130_fd_pr__{kind}fet_g5v0d10v5[vds] "
+            f"@m.{path}.msky130_fd_pr__{kind}fet_g5v0d10v5[vdsat]" for path, kind in mos)
+        deck = (f"headroom: VDS less VDSAT at the operating point\n"
+                f".include {header}\n.include {netlist}\n"
+                + CONTROL.format(root=ROOT, prints=prints))
+        output = run_ngspice(deck, folder, "headroom")
+    except (BenchError, OSError) as error:
+        fail(error)
+
+    values = {}
+    for line in output.splitlines():
+        match = VALUE.match(line.strip())
+        if match:
+            values.setdefault(match.group(1).lower(), {})[match.group(2)] = float(match.group(3))
+    rows = []
+    for path, _ in mos:
+        entry = values.get(path.lower(), {})
+        if "vds" not in entry or "vdsat" not in entry:
+            fail(f"no VDS or VDSAT printed for {path}")
+        rows.append((abs(entry["vds"]) - abs(entry["vdsat"]), path,
+                     abs(entry["vds"]), abs(entry["vdsat"])))
+    rows.sort()
+    for margin, path, vds, vdsat in rows:
+        print(f"# {path:28s} vds {vds:7.3f}  vdsat {vdsat:6.3f}  margin {margin:7.3f} V")
+    print(f"headroom_min_v = {rows[0][0]:.4f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,55 @@
+# ==============================================================================
+# test_bench_scripts.py    Headroom device list and nodeset fit
+# ==============================================================================
+
+import sys
+import unittest
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+import headroom  # noqa: E402
+import nodeset  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+
+
+class HeadroomDevices(unittest.TestCase):
+    def test_known_cell(self):
+        found = headroom.devices((CASES / "headroom_cells.spice").read_text())
+        self.assertEqual(found, [("xdut.xvtp.xm5", "p"), ("xdut.xvtp.xm8_1", "n"),
+                                 ("xdut.xvtp.xm8a_1", "n")])
+
+    def test_diode_and_startup_skipped(self):
+        names = [path for path, _ in
+                 headroom.devices((CASES / "headroom_cells.spice").read_text())]
+        self.assertNotIn("xdut.xvtp.xmc", names)
+        self.assertNotIn("xdut.xvtp.xms", names)
+
+    def test_garbled_netlist_gives_nothing(self):
+        self.assertEqual(headroom.devices("XM5 d5 g5\n.ends\ngarbage"), [])
+
+
+class NodesetFit(unittest.TestCase):
+    def test_known_quadratic(self):
+        points = [(t, 1.0 - 2e-3 * t + 3e-6 * t * t) for t in (-40, 27, 125)]
+        a, b, c = nodeset.fit(points)
+        self.assertAlmostEqual(a, 1.0, places=9)
+        self.assertAlmostEqual(b, -2e-3, places=9)
+        self.assertAlmostEqual(c, 3e-6, places=12)
+
+    def test_order_of_points(self):
+        points = [(t, 0.5 + 1e-3 * t) for t in (125, -40, 27)]
+        a, b, c = nodeset.fit(points)
+        self.assertAlmostEqual(b, 1e-3, places=9)
+        self.assertAlmostEqual(c, 0.0, places=12)
+
+    def test_parse_rejects_kit_nodes(self):
+        text = ("xdut.vtap = 8.0e-01\nxdut.xsum.xrb1.x0.t1 = 1.0\n"
+                "vsup#branch = -7e-06\nxdut.xvtp.g5 = 2.7\n")
+        self.assertEqual(nodeset.parse(text), {"xdut.vtap": 0.8, "xdut.xvtp.g5": 2.7})
+
+
+if __name__ == "__main__":
+    unittest.main()
