@@ -12,7 +12,7 @@ vsup    supply 0 pwl (0 0 10u {vdd})
 set num_threads=1
 save vref vdd xdut.xptat.src1 xdut.xvtp.g5 vsup#branch
 option method=gear
-tran 0.1u 300u 0 0.5u uic
+tran 0.1u 300u 0 0.25u uic
 
 let vr1 = v(vdd) - v(xdut.xptat.src1)
 let vr2 = v(vdd) - v(xdut.xvtp.g5)

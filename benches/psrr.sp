@@ -12,7 +12,7 @@ vsup    supply 0 dc {vdd} ac 1 pwl (0 0 10u {vdd})
 .control
 set num_threads=1
 option reltol=1e-5
-save vref vdd xdut.xptat.src1 xdut.xvtp.g5
+save vref vdd code xdut.xptat.src1 xdut.xvtp.g5
 
 * ------------------------------------------------------------------------------
 * Start-up from the dead state
@@ -25,7 +25,10 @@ let last = length(v(vref)) - 1
 let vend = v(vref)[last]
 let r1end = v(vdd)[last] - v(xdut.xptat.src1)[last]
 let r2end = v(vdd)[last] - v(xdut.xvtp.g5)[last]
-* plain variables survive the reset, vectors do not
+* The window follows the code's nominal tap ratio (111.9 + code units against
+* 127.9 at code 10000). Plain variables survive the reset, vectors do not.
+let ratio = (111.9 + v(code)[0]) / 127.9
+set window = "$&ratio"
 set vstart = "$&vend"
 set r1start = "$&r1end"
 set r2start = "$&r2end"
@@ -43,10 +46,10 @@ set vopval = "$&vop"
 let vr1 = v(vdd) - v(xdut.xptat.src1)
 let vr2 = v(vdd) - v(xdut.xvtp.g5)
 set live = 1
-if $vstart < 0.704
+if $vstart < 0.704 * $window
   set live = 0
 end
-if $vstart > 0.896
+if $vstart > 0.896 * $window
   set live = 0
 end
 if $r1start < 0.020

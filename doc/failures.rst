@@ -1,0 +1,71 @@
+===============================
+Bravtr design failures and fixes
+===============================
+
+Each entry is a failure met while building the first transistor cut, with
+its cause and its fix. All were seen on the schematic in ngspice.
+
+1. PTAT current moved with the supply
+=====================================
+
+Line regulation read 3.1 %/V at tt. The drain of M1 sat on the NMOS diode,
+so its VSD followed vdd while M2's did not, and DIBL in the weak-inversion
+pair moved the PTAT current by about 5 %/V. PMOS cascodes M1c and M2c, biased
+from pcp, now hold both drains at the same voltage. The figure fell to
+0.12 %/V.
+
+2. Impact ionisation in the NMOS cascodes at 5.5 V
+==================================================
+
+VREF rose by 16 mV from 4.5 to 5.5 V. The cascodes of the copies M9a and
+M10a, and M4a in the PTAT loop, saw about 4 V and their substrate current
+reached 13 nA, 1.4 % of the sum. A longer channel did not help. XM17 in
+sum_mirror (gate at hvb, about one VSG below vdd) and the diode XM4b in
+ptat_source now take about 1 V each, and the rise fell to 2 mV.
+
+3. PMOS substrate current in the L = 2 um bin at ss, -40 C
+==========================================================
+
+At slow_cold VREF rose from 0.84 to 1.00 V over the supply range. The kit's
+ss model gives the g5v0d10v5 PMOS with L = 2 um about 0.3 uA of substrate
+current at 4 V and -40 C (0.1 nA at tt), and the output cascode M12a passed
+it into R3. M11a, M12a, M1c, M2c and the follower M6 now use L = 4 um, where
+the same model gives about 5 nA.
+
+4. DC sweeps landed on false solutions
+======================================
+
+DC sweeps of temperature and supply restart Newton at every point, fall back
+on gmin stepping, and at some points land on a false solution of the
+res_xhigh_po model (VREF near 2 V, or a loop at a negative voltage across R1).
+The DC benches now solve one operating point per temperature, supply or
+code, seeded by generated nodesets (``benches/nodeset.py``) that follow the
+run's temperature. The guards in each bench remain, and a bench prints no
+figure when any point leaves the operating window.
+
+5. False state in a transient
+=============================
+
+One mismatch sample of the vref bench ended with VREF at 26 kV on the 0.5 us
+time grid and at 0.80 V on a 0.2 us grid, and other samples did the same on
+other grids. Gear integration removed most cases. The vref bench now repeats
+a run that ends outside the window once on the finer grid, and holds the
+repeat to the same window.
+
+6. psrr passed with a dead VTP loop
+===================================
+
+With the start-up fault applied, psrr still printed 47 dB, because the
+nodesets found the running state that the start-up never reached. psrr now
+ramps vdd from 0 V first and only sweeps if the ramp reaches the operating
+point that the AC sweep uses.
+
+7. Trim step at fast_hot (open)
+===============================
+
+At ff, 125 C the step between some adjacent codes reads 0.87 % against the
+0.8 % limit, and the next one 0.70 %. The voltage of tap 16 itself moves by
+0.08 % between codes, so about 0.8 nA of the ladder current is lost at some
+codes. Narrower and longer tree switches (W 1 um, L 4 um) left the figure
+unchanged, so off-leakage through the tree is not the cause. The row stays on
+signoff/pending.
