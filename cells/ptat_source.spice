@@ -6,7 +6,8 @@
 * ------------------------------------------------------------------------------
 * PMOS pair
 * ------------------------------------------------------------------------------
-* M1 sits in its own n-well tied to src1, so R1 adds no body effect.
+* Unit W64 L2, 128 um2, in weak inversion at 1 uA. M2 is one unit and M1 eight
+* (K = 8). M1 sits in its own n-well tied to src1, so R1 adds no body effect.
 XM2    p2        pg        vdd       vdd       sky130_fd_pr__pfet_g5v0d10v5 w=64  l=2  nf=4 ad=9.28 as=13.92 pd=65.16 ps=97.74
 XM1_1  p1        pg        src1      src1      sky130_fd_pr__pfet_g5v0d10v5 w=64  l=2  nf=4 ad=9.28 as=13.92 pd=65.16 ps=97.74
 XM1_2  p1        pg        src1      src1      sky130_fd_pr__pfet_g5v0d10v5 w=64  l=2  nf=4 ad=9.28 as=13.92 pd=65.16 ps=97.74
@@ -35,8 +36,8 @@ XMD    nd        ptat_gate vss       vss       sky130_fd_pr__nfet_g5v0d10v5 w=6 
 * ------------------------------------------------------------------------------
 * R1
 * ------------------------------------------------------------------------------
-* Seven units of 1p41, l=10 (14.8 kohm each), 103.7 kohm in all. Change the
-* count or l here to tune the PTAT current.
+* Seven units of 1p41, l=10.8 (about 16 kohm each), 112 kohm in all. The
+* length sets the PTAT share and was trimmed for the temperature coefficient.
 XR1_1  vdd       r1_1      vss       sky130_fd_pr__res_xhigh_po_1p41 l=10.8
 XR1_2  r1_1      r1_2      vss       sky130_fd_pr__res_xhigh_po_1p41 l=10.8
 XR1_3  r1_2      r1_3      vss       sky130_fd_pr__res_xhigh_po_1p41 l=10.8
@@ -48,6 +49,8 @@ XR1_7  r1_6      src1      vss       sky130_fd_pr__res_xhigh_po_1p41 l=10.8
 * ------------------------------------------------------------------------------
 * NMOS cascode mirror
 * ------------------------------------------------------------------------------
+* Unit W6 L20 at 0.5 uA, 120 um2, two on each side. M9 in the sum mirror is
+* one of these units, so a = 1/2.
 XM3a_1 ptat_gate ptat_cas  n3        vss       sky130_fd_pr__nfet_g5v0d10v5 w=6   l=2       ad=1.74 as=1.74  pd=12.58 ps=12.58
 XM3a_2 ptat_gate ptat_cas  n3        vss       sky130_fd_pr__nfet_g5v0d10v5 w=6   l=2       ad=1.74 as=1.74  pd=12.58 ps=12.58
 XM3_1  n3        ptat_gate vss       vss       sky130_fd_pr__nfet_g5v0d10v5 w=6   l=20      ad=1.74 as=1.74  pd=12.58 ps=12.58

@@ -4,7 +4,7 @@
 .subckt sum_mirror vdd vss ptat_gate ptat_cas vtp_gate vtp_cas trim4 trim3 trim2 trim1 trim0 vtap
 
 * ------------------------------------------------------------------------------
-* PTAT copy, a = 1/3
+* PTAT copy, a = 1/2
 * ------------------------------------------------------------------------------
 XM9    ptat_x    ptat_gate vss       vss sky130_fd_pr__nfet_g5v0d10v5 w=6  l=20 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ one loop unit
 XM9a   xs        ptat_cas  ptat_x    vss sky130_fd_pr__nfet_g5v0d10v5 w=6  l=2  nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ one cascode unit
@@ -31,7 +31,7 @@ XM16   hv_x      vtp_gate  vss       vss sky130_fd_pr__nfet_g5v0d10v5 w=8  l=17 
 * ------------------------------------------------------------------------------
 * Summing PMOS mirror
 * ------------------------------------------------------------------------------
-XM11   diode_x   sum       vdd       vdd sky130_fd_pr__pfet_g5v0d10v5 w=16 l=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 256 um2 for matching, 0.2 V overdrive
+XM11   diode_x   sum       vdd       vdd sky130_fd_pr__pfet_g5v0d10v5 w=16 l=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 256 um2 for matching
 XM11a  sum       pcas      diode_x   vdd sky130_fd_pr__pfet_g5v0d10v5 w=32 l=4  nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ L=4, the L=2 bin gives 0.3 uA isub at ss, -40 C
 XM12   out_x     sum       vdd       vdd sky130_fd_pr__pfet_g5v0d10v5 w=16 l=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matches M11
 XM12a  tap31     pcas      out_x     vdd sky130_fd_pr__pfet_g5v0d10v5 w=32 l=4  nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ matches M11a
@@ -39,7 +39,7 @@ XM12a  tap31     pcas      out_x     vdd sky130_fd_pr__pfet_g5v0d10v5 w=32 l=4  
 * ------------------------------------------------------------------------------
 * PMOS cascode bias
 * ------------------------------------------------------------------------------
-XM13   bias_x    ptat_gate vss       vss sky130_fd_pr__nfet_g5v0d10v5 w=9  l=20 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ 1.5 PTAT units, about 0.55 uA
+XM13   bias_x    ptat_gate vss       vss sky130_fd_pr__nfet_g5v0d10v5 w=9  l=20 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ 1.5 PTAT units, about 0.75 uA
 XM13a  pcas      ptat_cas  bias_x    vss sky130_fd_pr__nfet_g5v0d10v5 w=9  l=2  nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ 1.5 cascode units
 XM14   pcas      pcas      vdd       vdd sky130_fd_pr__pfet_g5v0d10v5 w=2  l=20 nf=1 ad=0.58 as=0.58 pd=4.58  ps=4.58  $ weak diode, about 0.4 V VSD on M11
 

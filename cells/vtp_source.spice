@@ -10,7 +10,7 @@
 * its source.
 XM5    d5        g5        vdd       vdd  sky130_fd_pr__pfet_g5v0d10v5 w=240 l=2  nf=12 ad=34.8 as=41.76 pd=261.2 ps=290.3
 
-* 20 units of 1p41, about 60 kohm each, 1.2 Mohm in all
+* 20 units of 1p41, about 62 kohm each, 1.25 Mohm in all
 XR2_1  vdd       r2_1      vss  sky130_fd_pr__res_xhigh_po_1p41 l=42.3
 XR2_2  r2_1      r2_2      vss  sky130_fd_pr__res_xhigh_po_1p41 l=42.3
 XR2_3  r2_2      r2_3      vss  sky130_fd_pr__res_xhigh_po_1p41 l=42.3

@@ -42,8 +42,7 @@ command is named.
    * - R3
      - The first mirror areas gave about 4 % VREF sigma.
      - high
-     - Gate areas from the kit's matching coefficients: M11 and M12 512 um2
-       at L 16 um, M10 272 um2, M9 120 um2, PTAT unit 128 um2.
+     - Gate areas from the kit's matching coefficients: M11 and M12 256 um2, M10 272 um2, M9 120 um2, PTAT unit 128 um2.
      - vref_sigma (30 samples at tt) and vref_trimmed (30 samples at every
        corner), see the results table of the README.
    * - R4
