@@ -59,9 +59,9 @@ The table below is `build/signoff/bravtr/spec/table.md` of the CI run of `bash .
 | VREF untrimmed (code 10000) within the trim reach, every corner | at least 0.704, at most 0.896 | 0.81612 | V | slow_cold | 0.79204 | 0.81612 | met on the schematic |
 | VREF untrimmed mismatch sigma over mean, typical, so that 4 sigma fits the 12 % trim reach | at most 0.03 | 0.015218 |  | tt, sigma/mean of 30 samples | 0.015218 | 0.015218 | met on the schematic |
 | VREF after trim, distance from 0.80 V, 3.6 V, 27 C, every corner and mismatch sample | at most 1 | 0.41408 | % | fast_hot temp=27 vdd=3.6 sample 1 | 0.004677 | 0.41408 | met on the schematic |
-| Trim reach either side of the midpoint of codes 00000 and 11111 | at least 12 | 12.155 | % | fast_hot | 12.155 | 12.163 | met on the schematic |
-| Largest VREF step between adjacent trim codes, over the range midpoint | at most 0.8 | 0.86943 | % | fast_hot | 0.78471 | 0.86943 | missed on the schematic |
-| Smallest VREF step between adjacent trim codes, so every code raises VREF | at least 0.1 | 0.70072 | % | fast_hot | 0.70072 | 0.78419 | met on the schematic |
+| Trim reach either side of the midpoint of codes 00000 and 11111 | at least 12 | 12.14 | % | fast_hot | 12.14 | 12.163 | met on the schematic |
+| Largest VREF step between adjacent trim codes, over the range midpoint | at most 0.8 | 0.85738 | % | tt | 0.78471 | 0.85738 | missed on the schematic |
+| Smallest VREF step between adjacent trim codes, so every code raises VREF | at least 0.1 | 0.70101 | % | fast_hot | 0.70101 | 0.78419 | met on the schematic |
 | Line regulation, DC, 3.0 to 5.5 V | at most 0.5 | 0.22089 | %/V | slow_cold temp=-40 | 0.16734 | 0.22089 | met on the schematic |
 | Ripple rejection at 1 MHz, AC sweep, output filter included | at least 40 | 45.481 | dB | fast_hot | 45.481 | 46.71 | met on the schematic |
 | Ripple rejection at 1 MHz, 100 mV sine on VDD through 1 ohm | at least 40 | 45.547 | dB | fast_hot | 45.547 | 46.648 | met on the schematic |
@@ -89,7 +89,7 @@ On a fresh machine, two commands are used:
 | `make` | Runs every bench at the typical corner with `signoff sim` and prints a table of the figures |
 | `make check` | Runs the project's tests, then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending` |
 
-`bash .ci/run` installs what the checks need and calls `make check`; on this machine it took 82 s. Records outside CI are `make kit` (kit bench, doc/kit.rst), `make headroom` (VDS less VDSAT of every analog MOS at slow_cold, 3.0 V) and `make nodeset`, which rewrites `benches/nodeset.spice` after a change to the cells.
+`bash .ci/run` installs what the checks need and calls `make check`; on this machine `make check` took 94 s. Records outside CI are `make kit` (kit bench, doc/kit.rst), `make headroom` (VDS less VDSAT of every analog MOS at slow_cold, 3.0 V) and `make nodeset`, which rewrites `benches/nodeset.spice` after a change to the cells.
 
 ## 5 Documents
 
