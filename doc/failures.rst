@@ -60,12 +60,14 @@ nodesets found the running state that the start-up never reached. psrr now
 ramps vdd from 0 V first and only sweeps if the ramp reaches the operating
 point that the AC sweep uses.
 
-7. Trim step at fast_hot (open)
-===============================
+7. Trim step (open)
+===================
 
-At ff, 125 C the step between some adjacent codes reads 0.87 % against the
-0.8 % limit, and the next one 0.70 %. The voltage of tap 16 itself moves by
+The step between some adjacent codes reads up to 0.87 % against the 0.8 %
+limit, and the next one 0.70 %. The voltage of tap 16 itself moves by
 0.08 % between codes, so about 0.8 nA of the ladder current is lost at some
 codes. Narrower and longer tree switches (W 1 um, L 4 um) left the figure
-unchanged, so off-leakage through the tree is not the cause. The row stays on
-signoff/pending.
+unchanged, so off-leakage through the tree is not the cause. When the
+nodesets were regenerated the worst case moved from fast_hot (0.869 %) to tt
+(0.857 %), which points at the accuracy of the DC solution of each code
+rather than at the circuit. The row stays on signoff/pending.
