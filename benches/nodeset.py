@@ -39,6 +39,10 @@ MODELS = [
 ]
 SWITCHES = ["MC_MM_SWITCH=0", "MC_PR_SWITCH=0", "corner_factor=1",
             "process_mc_factor=1", "mismatch_factor=1"]
+# The ladder, the tap tree and the filter carry no loop, and their voltages
+# follow the trim code. A nodeset on them biases the solution of another code
+# (vtap 0.65 mV off the selected tap), so they are left to the solver.
+FREE = re.compile(r"\.(tap\d+|base\d+|level\d+_\d+|trim\d_bar|vtap)$|\.xfilter\.")
 LINE = re.compile(r"^(xdut\.[\w.]+)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
@@ -96,7 +100,8 @@ def render(runs):
            "* and every bench still checks the state that it measures. A deck that",
            "* runs at another temperature sets tnode to it and resets.",
            ".param tnode = 27"]
-    names = sorted(set.intersection(*(set(nodes) for nodes in runs.values())))
+    names = sorted(name for name in set.intersection(*(set(nodes) for nodes in runs.values()))
+                   if not FREE.search(name))
     for name in names:
         points = [(temp, runs[temp][name]) for temp in TEMPS]
         upper = points[1][1] > VDD / 2

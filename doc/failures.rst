@@ -60,14 +60,15 @@ nodesets found the running state that the start-up never reached. psrr now
 ramps vdd from 0 V first and only sweeps if the ramp reaches the operating
 point that the AC sweep uses.
 
-7. Trim step (open)
-===================
+7. Uneven trim steps
+====================
 
-The step between some adjacent codes reads up to 0.87 % against the 0.8 %
-limit, and the next one 0.70 %. The voltage of tap 16 itself moves by
-0.08 % between codes, so about 0.8 nA of the ladder current is lost at some
-codes. Narrower and longer tree switches (W 1 um, L 4 um) left the figure
-unchanged, so off-leakage through the tree is not the cause. When the
-nodesets were regenerated the worst case moved from fast_hot (0.869 %) to tt
-(0.857 %), which points at the accuracy of the DC solution of each code
-rather than at the circuit. The row stays on signoff/pending.
+The largest step between adjacent codes read up to 0.87 % against the 0.8 %
+limit, and the next one 0.70 %, at the corner whose nodesets were furthest
+from the solution. Each code's VREF sat up to 0.65 mV below its own tap,
+with 0.26 uA shown through an on switch at 0.65 mV, which no converged
+solution allows. The nodesets on the ladder, the tap tree and the filter,
+whose voltages follow the code, biased the solution of the other codes.
+Narrower and longer tree switches (W 1 um, L 4 um) had been tried first and
+changed nothing. ``benches/nodeset.py`` now leaves those nodes to the solver,
+and every step reads 0.784 to 0.785 %.

@@ -74,7 +74,7 @@ The table below is `build/signoff/bravtr/spec/table.md` of the CI run of `bash .
 | Temperature coefficient from the model on a 1 C grid, 3.6 V, untrimmed, typical | at most 150 |  | ppm/C |  |  |  | not measured |
 | Phase margin of the M5-M6 loop, broken at M6's gate with the mirror path, every corner | at least 45 | 68.24 | deg | slow_cold | 68.24 | 73.03 | met on the schematic |
 
-The largest trim step misses its limit (0.857 % worst, 0.785 % at best), because the untrimmed tap voltage moves by up to 0.08 % from one code's operating point to the next, and stays on `signoff/pending` with the model rows and the parts that are not built yet. The temperature coefficient with the resistor coefficients restored (144.7 ppm/C) is close to its limit.
+The model rows are on `signoff/pending` with the parts that are not built yet. The temperature coefficient with the resistor coefficients restored (144.7 ppm/C) is close to its limit.
 
 ## 4 Verification
 
