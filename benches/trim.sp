@@ -94,11 +94,17 @@ let step_max = $stepmax / mid * 100
 let step_min = $stepmin / mid * 100
 let err_best = $errmin
 
+* end codes against the target, for the coverage rows
+let top_ratio = $vlast / 0.8
+let bottom_ratio = $vfirst / 0.8
+
 if $live = 1
   echo "reach_pct = $&reach"
   echo "step_max_pct = $&step_max"
   echo "step_min_pct = $&step_min"
   echo "err_pct = $&err_best"
+  echo "top_ratio = $&top_ratio"
+  echo "bottom_ratio = $&bottom_ratio"
 else
   echo "no figure: a loop is outside its operating window"
 end

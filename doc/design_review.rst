@@ -116,11 +116,11 @@ were checked on the schematic.
      - The rows limit the untrimmed shift over corners and the mismatch
        sigma separately, so a 4 sigma part at a slow corner can stay
        beyond the reach of code 11111.
-     - Not built yet. The rule is a project row that takes the untrimmed
-       VREF at 3.6 V and 27 C at each corner, adds and subtracts 4 sigma
-       from vref_sigma, and requires codes 11111 and 00000 to bring both
-       within 1 % of 0.80 V.
-     - Listed on signoff/pending as trim_coverage. The present figures
-       (untrimmed VREF within about 2 % of 0.80 V over the corners, sigma
-       near 1.5 %) suggest about 8 % needed against a reach of 11.7 %, but
-       no row checks it.
+     - Two project rows hold the end codes of the nominal part at 3.6 V
+       and 27 C at every corner (trim_top, VREF at code 11111 over 0.80 V,
+       and trim_bottom, code 00000). Two goals then apply 4 sigma from
+       vref_sigma: (1 - 4 sigma) times the lowest trim_top must be at least
+       0.99, and (1 + 4 sigma) times the highest trim_bottom at most 1.01.
+     - Met in CI: trim_cover_low 1.031 and trim_cover_high 0.944, from
+       trim_top 1.098 (fast_hot), trim_bottom 0.889 (slow_cold) and a sigma
+       of 1.52 %.

@@ -80,7 +80,7 @@ The model rows are on `signoff/pending` with the parts that are not built yet. T
 
 `signoff` is the project's sign-off tool and must be on PATH, with ngspice and the sky130A kit under `$PDK_ROOT`. `signoff run signoff/bravtr.toml` runs every bench at tt, slow_cold and fast_hot, with 30 mismatch samples where a row asks for them, and prints its verdict on the last line. Only a last line of SIGNOFF PASS is signed off; the present state is SIGNOFF OPEN, with every failing row listed in `signoff/pending`.
 
-The benches are plain ngspice decks in `benches/` (tc, vref, trim, line, psrr, ripple, startup, idd) and three command benches in Python (tc_rtc, loop, headroom). Each loads vref with 5 pF, feeds vdd through 1 ohm and the trim pins through 1 kohm, and prints no figure unless VREF and the voltages across R1 and R2 are in their operating windows. The start-up fault in `tests/faults/` is entered twice in `signoff/bravtr.toml` and is caught by startup_vtp and idd. The project row vtp_loop_pm holds the phase margin of the M5-M6 loop at 45 degrees or more at every corner.
+The benches are plain ngspice decks in `benches/` (tc, vref, trim, line, psrr, ripple, startup, idd) and three command benches in Python (tc_rtc, loop, headroom). Each loads vref with 5 pF, feeds vdd through 1 ohm and the trim pins through 1 kohm, and prints no figure unless VREF and the voltages across R1 and R2 are in their operating windows. The start-up fault in `tests/faults/` is entered twice in `signoff/bravtr.toml` and is caught by startup_vtp and idd. The project row vtp_loop_pm holds the phase margin of the M5-M6 loop at 45 degrees or more at every corner. The project rows trim_top and trim_bottom and two goals hold the trim coverage: a part 4 sigma low or high at any corner must still reach within 1 % of 0.80 V at an end code.
 
 On a fresh machine, two commands are used:
 
