@@ -20,6 +20,28 @@ set ngbehavior=hsa
 """
 
 
+def fixture(root=ROOT):
+    """Supply, trim pins, load and the reference at code 10000, with nodesets."""
+    return (".param code = 16\n"
+            "vsup    supply 0 dc {vdd}\n"
+            f".include {root}/benches/fixture.spice\n"
+            f".include {root}/cells/bravtr.spice\n"
+            f".include {root}/benches/nodeset.spice\n")
+
+
+# First lines of a control block. An instance reports the circuit temperature
+# only after an analysis, and the nodesets follow it through tnode.
+SEED = """\
+set num_threads=1
+option reltol=1e-5
+op
+let tcircuit = @rsup[temp]
+alterparam tnode = $&tcircuit
+reset
+destroy all
+"""
+
+
 class BenchError(RuntimeError):
     """A run that cannot give its figure."""
 

@@ -6,7 +6,8 @@
 import re
 import sys
 
-from command_bench import (BenchError, environment, fail, run_ngspice)
+from command_bench import (SEED, BenchError, environment, fail, fixture,
+                           run_ngspice)
 
 INSTANCES = {"ptat_source": "xptat", "vtp_source": "xvtp",
              "sum_mirror": "xsum", "output_filter": "xfilter"}
@@ -18,21 +19,17 @@ MOS = re.compile(r"^(x\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+"
 SKIPPED = re.compile(r"^x(s\d|i\d|ms$|mn$|mi\d)", re.IGNORECASE)
 VALUE = re.compile(r"^@m\.(\S+)\.msky130_fd_pr__[np]fet_g5v0d10v5\[(\w+)\]\s*=\s*(\S+)")
 
+WINDOW = re.compile(r"^(vop|vr1|vr2)\s*=\s*(\S+)")
+
 CONTROL = """\
-.param code = 16
-vsup    supply 0 dc {{vdd}}
-.include {root}/benches/fixture.spice
-.include {root}/cells/bravtr.spice
-.include {root}/benches/nodeset.spice
+{fixture}
 .control
-set num_threads=1
-option reltol=1e-5
+{seed}
 op
-let tcircuit = @rsup[temp]
-alterparam tnode = $&tcircuit
-reset
-op
-print v(vref) v(vdd)-v(xdut.xptat.src1) v(vdd)-v(xdut.xvtp.g5)
+let vop = v(vref)
+let vr1 = v(vdd) - v(xdut.xptat.src1)
+let vr2 = v(vdd) - v(xdut.xvtp.g5)
+print vop vr1 vr2
 {prints}
 .endc
 .end
@@ -71,10 +68,22 @@ def main():
             f"@m.{path}.msky130_fd_pr__{kind}fet_g5v0d10v5[vdsat]" for path, kind in mos)
         deck = (f"headroom: VDS less VDSAT at the operating point\n"
                 f".include {header}\n.include {netlist}\n"
-                + CONTROL.format(root=ROOT, prints=prints))
+                + CONTROL.format(fixture=fixture(ROOT), seed=SEED, prints=prints))
         output = run_ngspice(deck, folder, "headroom")
     except (BenchError, OSError) as error:
         fail(error)
+
+    state = {}
+    for line in output.splitlines():
+        match = WINDOW.match(line.strip())
+        if match:
+            state[match.group(1)] = float(match.group(2))
+    # a dead reference has no headroom figure
+    if len(state) != 3:
+        fail("the operating point was not printed")
+    if not (0.704 <= state["vop"] <= 0.896 and state["vr1"] >= 0.020
+            and state["vr2"] >= 0.5):
+        fail(f"a loop is outside its operating window: {state}")
 
     values = {}
     for line in output.splitlines():

@@ -8,8 +8,8 @@ import math
 import sys
 from pathlib import Path
 
-from command_bench import (BenchError, deck_body, environment, fail, figures,
-                           run_ngspice)
+from command_bench import (SEED, BenchError, environment, fail,
+                           figures, fixture, run_ngspice)
 from netlist_edit import NetlistError, insert_loop_probe
 
 # Break at the gate of follower M6, which every path of the loop passes,
@@ -21,22 +21,10 @@ INSTANCES = ["xm6"]
 CONTROL = """\
 .param probe_v = 1
 .param probe_i = 0
-.param code    = 16
-vsup    supply 0 dc {{vdd}}
-.include {root}/benches/fixture.spice
-.include {root}/cells/bravtr.spice
-.include {root}/benches/nodeset.spice
-
+{fixture}
 .control
-set num_threads=1
-set wr_singlescale
+{seed}set wr_singlescale
 set wr_vecnames
-option reltol=1e-5
-op
-let tcircuit = @rsup[temp]
-alterparam tnode = $&tcircuit
-reset
-destroy all
 save vref vdd xdut.xptat.src1 xdut.xvtp.g5 xdut.xvtp.{net} xdut.xvtp.{net}_loop v.xdut.xvtp.vloopprobe#branch
 op
 let vr1 = v(vdd) - v(xdut.xptat.src1)
@@ -155,7 +143,7 @@ def main():
         deck = (f"loop: {SUBCKT} loop broken at the gate of {', '.join(INSTANCES)}\n"
                 f".include {header}\n"
                 f".include {folder / 'cells_probe.spice'}\n"
-                + CONTROL.format(root=root, net=NET, folder=folder))
+                + CONTROL.format(fixture=fixture(root), seed=SEED, net=NET, folder=folder))
         found = figures(run_ngspice(deck, folder, "loop"))
         if found.get("live") != 1:
             raise BenchError("a loop is outside its operating window")

@@ -32,6 +32,8 @@ let ptat = r1mid * 1000
 * ------------------------------------------------------------------------------
 let last = length(v(vref)) - 1
 let vfinal = v(vref)[last]
+let r1final = vr1[last]
+let r2final = vr2[last]
 * last sample outside 1 % of the final value, searched from the end
 let vv = v(vref)
 let tt = time
@@ -51,11 +53,17 @@ end
 if vfinal > 0.896
   set live = 0
 end
+if r1final < 0.020
+  set live = 0
+end
+if r2final < 0.5
+  set live = 0
+end
 
 if $live = 1
   echo "settle_us = $&settle"
 else
-  echo "no figure: VREF $&vfinal V at 600 us"
+  echo "no figure: VREF $&vfinal V, R1 $&r1final V, R2 $&r2final V at 600 us"
 end
 echo "ptat_mv = $&ptat"
 echo "vtp_v = $&r2mid"

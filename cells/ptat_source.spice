@@ -67,9 +67,9 @@ XM4_2  n4        ptat_gate vss       vss       sky130_fd_pr__nfet_g5v0d10v5 w=6 
 * ------------------------------------------------------------------------------
 * Cascode bias
 * ------------------------------------------------------------------------------
-XMB    ptat_cas  pg        vdd       vdd       sky130_fd_pr__pfet_g5v0d10v5 w=32  l=2  nf=2 ad=4.64 as=9.28  pd=32.58 ps=65.16
-XMC    ptat_cas  ptat_cas  vss       vss       sky130_fd_pr__nfet_g5v0d10v5 w=1   l=20    ad=0.58 as=0.58  pd=4.58  ps=4.58
-XMI2   ptat_cas  su        vdd       vdd       sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4     ad=0.12 as=0.12  pd=1.42  ps=1.42
+XMB    ptat_cas  pg        vdd       vdd       sky130_fd_pr__pfet_g5v0d10v5 w=32  l=2  nf=2 ad=4.64 as=9.28  pd=32.58 ps=65.16  $ half a unit, 0.5 uA
+XMC    ptat_cas  ptat_cas  vss       vss       sky130_fd_pr__nfet_g5v0d10v5 w=1   l=20      ad=0.29 as=0.29  pd=2.58  ps=2.58   $ weak diode, ptat_cas near 1.33 V
+XMI2   ptat_cas  su        vdd       vdd       sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4     ad=0.12 as=0.12  pd=1.42  ps=1.42   $ narrow, leaks under 0.1 pA when off
 
 * ------------------------------------------------------------------------------
 * Start-up
@@ -78,10 +78,10 @@ XMI2   ptat_cas  su        vdd       vdd       sky130_fd_pr__pfet_g5v0d10v5 w=0.
 * dead both are off and XCS holds su low, so XMI1 and XMI2 feed the diode and
 * the cascode gate. Once the loop runs XMS wins, su rises to vdd and the
 * injectors are off.
-XMS    su        pg        vdd       vdd       sky130_fd_pr__pfet_g5v0d10v5 w=8   l=2        ad=2.32 as=2.32  pd=16.58 ps=16.58
-XMN    su        ptat_gate vss       vss       sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20       ad=0.15 as=0.15  pd=1.58  ps=1.58
-XCS    su        vss                           sky130_fd_pr__cap_mim_m3_1   w=10  l=10
-XMI1   ptat_gate su        vdd       vdd       sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4     ad=0.12 as=0.12  pd=1.42  ps=1.42
+XMS    su        pg        vdd       vdd       sky130_fd_pr__pfet_g5v0d10v5 w=8   l=2        ad=2.32 as=2.32  pd=16.58 ps=16.58  $ M2 / 8, outdrives XMN once the loop runs
+XMN    su        ptat_gate vss       vss       sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20       ad=0.15 as=0.15  pd=1.58  ps=1.58   $ sinks 35 nA at tt, su 12 mV below vdd
+XCS    su        vss                           sky130_fd_pr__cap_mim_m3_1   w=10  l=10                                      $ 0.2 pF, holds su low through the ramp
+XMI1   ptat_gate su        vdd       vdd       sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4     ad=0.12 as=0.12  pd=1.42  ps=1.42   $ narrow, leaks under 0.1 pA when off
 
 * ------------------------------------------------------------------------------
 * Wire estimates

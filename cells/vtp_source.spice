@@ -64,14 +64,14 @@ XM7a_3 d5        vtp_cas   n7        vss  sky130_fd_pr__nfet_g5v0d10v5 w=8   l=2
 * ------------------------------------------------------------------------------
 * M5's drain is the dominant pole of the M5-M6 loop. The capacitor returns to
 * vdd, so d5 follows the supply together with g5 and M6 sees little ripple.
-XCC    d5        vdd            sky130_fd_pr__cap_mim_m3_1 w=30  l=30
+XCC    d5        vdd            sky130_fd_pr__cap_mim_m3_1 w=30  l=30  $ 1.8 pF, 68 deg margin at tt
 
 * ------------------------------------------------------------------------------
 * Cascode bias
 * ------------------------------------------------------------------------------
-XMB    vtp_cas   g5        vdd       vdd  sky130_fd_pr__pfet_g5v0d10v5 w=60  l=2  nf=3  ad=8.7  as=11.6  pd=65.7  ps=87.6
-XMC    vtp_cas   vtp_cas     vss       vss  sky130_fd_pr__nfet_g5v0d10v5 w=1   l=20 ad=0.58 as=0.58 pd=4.58  ps=4.58
-XMI2   vtp_cas   su        vdd       vdd  sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4      ad=0.12 as=0.12 pd=1.42  ps=1.42
+XMB    vtp_cas   g5        vdd       vdd  sky130_fd_pr__pfet_g5v0d10v5 w=60  l=2  nf=3  ad=8.7  as=11.6  pd=65.7  ps=87.6  $ quarter of M5, about 0.2 uA
+XMC    vtp_cas   vtp_cas   vss       vss  sky130_fd_pr__nfet_g5v0d10v5 w=1   l=20       ad=0.29 as=0.29 pd=2.58  ps=2.58  $ weak diode, vtp_cas near 1.1 V
+XMI2   vtp_cas   su        vdd       vdd  sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4      ad=0.12 as=0.12 pd=1.42  ps=1.42  $ narrow, leaks under 0.1 pA when off
 
 * ------------------------------------------------------------------------------
 * Start-up
@@ -80,10 +80,10 @@ XMI2   vtp_cas   su        vdd       vdd  sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=
 * dead both are off and XCS holds su low, so XMI1 and XMI2 feed the diode and
 * the cascode gate. Once the loop runs XMS wins, su rises to vdd and the
 * injectors are off.
-XMS    su        g5        vdd       vdd  sky130_fd_pr__pfet_g5v0d10v5 w=24  l=2        ad=6.96 as=6.96 pd=48.58 ps=48.58
-XMN    su        vtp_gate  vss       vss  sky130_fd_pr__nfet_g5v0d10v5 w=1   l=20       ad=0.29 as=0.29 pd=2.58  ps=2.58
-XCS    su        vss            sky130_fd_pr__cap_mim_m3_1 w=10  l=10
-XMI1   vtp_gate  su        vdd       vdd  sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4      ad=0.12 as=0.12 pd=1.42  ps=1.42
+XMS    su        g5        vdd       vdd  sky130_fd_pr__pfet_g5v0d10v5 w=24  l=2        ad=6.96 as=6.96 pd=48.58 ps=48.58  $ M5 / 10, outdrives XMN once the loop runs
+XMN    su        vtp_gate  vss       vss  sky130_fd_pr__nfet_g5v0d10v5 w=1   l=20       ad=0.29 as=0.29 pd=2.58  ps=2.58  $ sinks 20 nA at tt, su 12 mV below vdd
+XCS    su        vss            sky130_fd_pr__cap_mim_m3_1 w=10  l=10  $ 0.2 pF, holds su low through the ramp
+XMI1   vtp_gate  su        vdd       vdd  sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4      ad=0.12 as=0.12 pd=1.42  ps=1.42  $ narrow, leaks under 0.1 pA when off
 
 * ------------------------------------------------------------------------------
 * Wire load estimates

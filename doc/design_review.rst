@@ -67,8 +67,11 @@ command is named.
        cascode gate. Once the loop runs, the sense node sits at vdd and the
        injectors are off.
      - startup_ptat and startup_vtp met at every corner from the dead
-       state. The crossings run (slow and cold, fast and hot at 3.0 V) has
-       not been made yet.
+       state. The injectors' current in the running state was read from an
+       operating point at each corner with the sign-off header (a scratch
+       deck, not committed): at most 0.074 pA, at fast_hot, against 1 nA.
+       The crossings run (slow and cold, fast and hot at 3.0 V) has not been
+       made yet.
    * - R6
      - Weights set from the fixed-current VSG slope leave 80 to 105 ppm/C.
      - medium

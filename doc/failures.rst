@@ -72,3 +72,38 @@ whose voltages follow the code, biased the solution of the other codes.
 Narrower and longer tree switches (W 1 um, L 4 um) had been tried first and
 changed nothing. ``benches/nodeset.py`` now leaves those nodes to the solver,
 and every step reads 0.784 to 0.785 %.
+
+8. Kit bench loop found its zero-current solution
+=================================================
+
+The kit bench closes M5's loop with a behavioural source, I = VSG5 / R2,
+which also has a solution at zero current. At some temperatures of the sweep
+VSG5 read 0 V and the slopes came out with the wrong sign. The source now
+takes at least 0.6 V / R2, which removes the zero solution and never acts at
+the operating point (VSG5 is above 0.8 V at every corner).
+
+9. The idd bench crashed under the start-up fault
+=================================================
+
+With the start-up fault applied, the idd transient stopped at 10.5 us with a
+time step too small at a tap switch, and a crash counts as no catch. On a
+0.25 us grid the run completes and prints no figure, as it should, and the
+nominal figure is unchanged (7.29 uA).
+
+10. psrr refused code 00000, and once lost its own state
+========================================================
+
+At code 00000 VREF is 0.875 of its untrimmed value, below the 0.704 V
+window, so psrr printed no figure for the review run at fast_hot. The window
+now follows the code's tap ratio, as in the trim and tc benches. While the
+start-up check was added, the state read from the ramp was kept in vectors,
+which the reset dropped, and the comparison then let a dead reference
+through. The state is now kept in plain variables, which survive the reset.
+
+11. The headroom bench had no operating window
+==============================================
+
+The headroom bench printed its figure without checking the operating point,
+so a dead reference could have given a margin. It now fails unless VREF is
+0.704 to 0.896 V, R1 carries at least 20 mV and R2 at least 0.5 V. The
+startup bench checked only VREF at 600 us, and now checks R1 and R2 there too.

@@ -39,8 +39,9 @@ Slope factor n, 27 C                   1.91      1.92        1.91
 PTAT share of VREF for zero slope      0.509     0.496       0.522
 =====================================  ========  ==========  =========
 
-The loop slope is 9 % steeper than the fixed-current slope, as expected for
-gm5 R2 near 12. The PTAT voltage rises only 1.46 times from -40 to 125 C
+The loop slope is 9 % steeper than the fixed-current slope, which by
+1 / (1 - 1 / (gm5 R2)) corresponds to gm5 R2 near 12. The PTAT voltage rises
+only 1.46 times from -40 to 125 C
 (an ideal PTAT would rise 1.71 times), because the pair runs in moderate
 inversion with n near 1.9. This curvature is what limits the temperature
 coefficient of the schematic.
