@@ -40,7 +40,12 @@ on gmin stepping, and at some points land on a false solution of the
 res_xhigh_po model (VREF near 2 V, or a loop at a negative voltage across R1).
 The DC benches now solve one operating point per temperature, supply or
 code, seeded by generated nodesets (``benches/nodeset.py``) that follow the
-run's temperature. The guards in each bench remain, and a bench prints no
+run's temperature and supply. With guesses that followed the temperature
+only, the line bench still fell into gmin stepping at 3.0 V and onto a false
+solution (R2 at -5.2 V) once in CI, so each guess is now also linear in
+{vdd}, fitted to operating points at 3.0 and 5.5 V. In the last full run 15
+of about 3700 operating points still needed gmin stepping, and all of them
+reached the running state. The guards in each bench remain, and a bench prints no
 figure when any point leaves the operating window.
 
 5. False state in a transient
