@@ -58,21 +58,21 @@ The table below is `build/signoff/bravtr/spec/table.md` of the CI run of `bash .
 | VREF untrimmed (code 10000), 3.6 V, 27 C, typical | at least 0.784, at most 0.816 | 0.79936 | V | tt | 0.79936 | 0.79936 | met on the schematic |
 | VREF untrimmed (code 10000) within the trim reach, every corner | at least 0.704, at most 0.896 | 0.81612 | V | slow_cold | 0.79204 | 0.81612 | met on the schematic |
 | VREF untrimmed mismatch sigma over mean, typical, so that 4 sigma fits the 12 % trim reach | at most 0.03 | 0.015218 |  | tt, sigma/mean of 30 samples | 0.015218 | 0.015218 | met on the schematic |
-| VREF after trim, distance from 0.80 V, 3.6 V, 27 C, every corner and mismatch sample | at most 1 | 0.39521 | % | slow_cold temp=27 vdd=3.6 sample 14 | 0.0012736 | 0.39521 | met on the schematic |
+| VREF after trim, distance from 0.80 V, 3.6 V, 27 C, every corner and mismatch sample | at most 1 | 0.3952 | % | slow_cold temp=27 vdd=3.6 sample 14 | 0.0012733 | 0.3952 | met on the schematic |
 | Trim reach either side of the midpoint of codes 00000 and 11111 | at least 12 | 12.157 | % | fast_hot | 12.157 | 12.161 | met on the schematic |
-| Largest VREF step between adjacent trim codes, over the range midpoint | at most 0.8 | 0.78618 | % | fast_hot | 0.78471 | 0.78618 | met on the schematic |
-| Smallest VREF step between adjacent trim codes, so every code raises VREF | at least 0.1 | 0.78377 | % | fast_hot | 0.78377 | 0.78442 | met on the schematic |
-| Line regulation, DC, 3.0 to 5.5 V | at most 0.5 | 0.22089 | %/V | slow_cold temp=-40 | 0.16734 | 0.22089 | met on the schematic |
-| Ripple rejection at 1 MHz, AC sweep, output filter included | at least 40 | 45.481 | dB | fast_hot | 45.481 | 46.71 | met on the schematic |
-| Ripple rejection at 1 MHz, 100 mV sine on VDD through 1 ohm | at least 40 | 45.547 | dB | fast_hot | 45.547 | 46.648 | met on the schematic |
-| Ripple rejection at 10 MHz, AC sweep (stretch) | at least 50 | 60.258 | dB | fast_hot | 60.258 | 66.023 | met on the schematic (stretch) |
+| Largest VREF step between adjacent trim codes, over the range midpoint | at most 0.8 | 0.78612 | % | fast_hot | 0.78468 | 0.78612 | met on the schematic |
+| Smallest VREF step between adjacent trim codes, so every code raises VREF | at least 0.1 | 0.78381 | % | fast_hot | 0.78381 | 0.78442 | met on the schematic |
+| Line regulation, DC, 3.0 to 5.5 V | at most 0.5 | 0.2206 | %/V | slow_cold temp=-40 | 0.16827 | 0.2206 | met on the schematic |
+| Ripple rejection at 1 MHz, AC sweep, output filter included | at least 40 | 45.491 | dB | fast_hot | 45.491 | 46.695 | met on the schematic |
+| Ripple rejection at 1 MHz, 100 mV sine on VDD through 1 ohm | at least 40 | 45.546 | dB | fast_hot | 45.546 | 46.644 | met on the schematic |
+| Ripple rejection at 10 MHz, AC sweep (stretch) | at least 50 | 60.258 | dB | fast_hot | 60.258 | 66.022 | met on the schematic (stretch) |
 | Supply current after start-up, 3.6 V, 27 C, typical; below 2 uA both loops are off | at least 2, at most 16 | 7.2947 | uA | tt | 7.2947 | 7.2947 | met on the schematic |
-| VREF within 1 % of its final value after VDD ramps 0 to 3.0 V in 10 us | at most 300 | 158.23 | us | slow_cold vdd=3.0 | 100.99 | 158.23 | met on the schematic |
+| VREF within 1 % of its final value after VDD ramps 0 to 3.0 V in 10 us | at most 300 | 158.28 | us | slow_cold vdd=3.0 | 100.99 | 158.28 | met on the schematic |
 | PTAT loop out of its zero-current state after the ramp (voltage across R1) | at least 20 | 84.652 | mV | slow_cold vdd=3.0 | 84.652 | 129.6 | met on the schematic |
 | VTP loop out of its zero-current state after the ramp (voltage across R2) | at least 0.5 | 0.63063 | V | fast_hot vdd=3.0 | 0.63063 | 1.0666 | met on the schematic |
 | Model against transistors, VREF from -40 to 125 C, 3.6 V, untrimmed, every corner | at most 0.5 |  | % |  |  |  | not measured |
 | Temperature coefficient from the model on a 1 C grid, 3.6 V, untrimmed, typical | at most 150 |  | ppm/C |  |  |  | not measured |
-| Phase margin of the M5-M6 loop, broken at M6's gate with the mirror path, every corner | at least 45 | 68.24 | deg | slow_cold | 68.24 | 73.03 | met on the schematic |
+| Phase margin of the M5-M6 loop, broken at M6's gate with the mirror path, every corner | at least 45 | 68.4 | deg | slow_cold | 68.4 | 73 | met on the schematic |
 | VREF at code 11111 over 0.80 V, 3.6 V, 27 C, every corner | at least 0.99 | 1.0975 |  | fast_hot temp=27 vdd=3.6 | 1.0975 | 1.1356 | met on the schematic |
 | VREF at code 00000 over 0.80 V, 3.6 V, 27 C, every corner | at most 1.01 | 0.88937 |  | slow_cold temp=27 vdd=3.6 | 0.85943 | 0.88937 | met on the schematic |
 
@@ -93,7 +93,7 @@ On a fresh machine, two commands are used:
 | `make` | Runs every bench at the typical corner with `signoff sim` and prints a table of the figures |
 | `make check` | Runs the project's tests, then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending` |
 
-`bash .ci/run` installs what the checks need and calls `make check`; on this machine `make check` took 140 s in the run above. Records outside CI are `make kit` (kit bench, doc/kit.rst), `make headroom` (VDS less VDSAT of every analog MOS at slow_cold, 3.0 V) and `make nodeset`, which rewrites `benches/nodeset.spice` after a change to the cells.
+`bash .ci/run` installs what the checks need and calls `make check`; on this machine `make check` took 96 s in the run above. Records outside CI are `make kit` (kit bench, doc/kit.rst), `make headroom` (VDS less VDSAT of every analog MOS at slow_cold, 3.0 V) and `make nodeset`, which rewrites `benches/nodeset.spice` after a change to the cells.
 
 ## 5 Documents
 
