@@ -32,30 +32,61 @@ XM16   hv_x      vtp_gate  vss       vss sky130_fd_pr__nfet_g5v0d10v5 w=8  l=17 
 * Summing PMOS mirror
 * ------------------------------------------------------------------------------
 XM11   diode_x   sum       vdd       vdd sky130_fd_pr__pfet_g5v0d10v5 w=16 l=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 256 um2 for matching
-XM11a  sum       pcas      diode_x   vdd sky130_fd_pr__pfet_g5v0d10v5 w=32 l=4  nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ L=4, the L=2 bin gives 0.3 uA isub at ss, -40 C
+XM11a  casc_x    pcas      diode_x   vdd sky130_fd_pr__pfet_g5v0d10v5 w=32 l=4  nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ L=4, the L=2 bin gives 0.3 uA isub at ss, -40 C
+XM11b  sum       pcas2     casc_x    vdd sky130_fd_pr__pfet_g5v0d10v5 w=32 l=8  nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ matches M12b
 XM12   out_x     sum       vdd       vdd sky130_fd_pr__pfet_g5v0d10v5 w=16 l=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matches M11
-XM12a  tap31     pcas      out_x     vdd sky130_fd_pr__pfet_g5v0d10v5 w=32 l=4  nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ matches M11a
+XM12a  out_y     pcas      out_x     vdd sky130_fd_pr__pfet_g5v0d10v5 w=32 l=4  nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ matches M11a
+* XM12b takes the drop from out_y to the ladder, up to 4 V at 5.5 V, so that
+* M12a sees what M11a sees. Its substrate current leaves by its drain into R3,
+* which is why it is long.
+XM12b  tap31     pcas2     out_y     vdd sky130_fd_pr__pfet_g5v0d10v5 w=32 l=8  nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ L=8 for low impact ionisation
 
 * ------------------------------------------------------------------------------
 * PMOS cascode bias
 * ------------------------------------------------------------------------------
 XM13   bias_x    ptat_gate vss       vss sky130_fd_pr__nfet_g5v0d10v5 w=9  l=20 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ 1.5 PTAT units, about 0.75 uA
-XM13a  pcas      ptat_cas  bias_x    vss sky130_fd_pr__nfet_g5v0d10v5 w=9  l=2  nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ 1.5 cascode units
+XM13a  pcas2     ptat_cas  bias_x    vss sky130_fd_pr__nfet_g5v0d10v5 w=9  l=2  nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ 1.5 cascode units
 XM14   pcas      pcas      vdd       vdd sky130_fd_pr__pfet_g5v0d10v5 w=2  l=20 nf=1 ad=0.58 as=0.58 pd=4.58  ps=4.58  $ weak diode, about 0.4 V VSD on M11
+XRC    pcas      pcas2     vss sky130_fd_pr__res_xhigh_po_0p35 l=60  $ about 0.4 Mohm, 0.3 V VSD on M11a
 
 * ------------------------------------------------------------------------------
-* Trim bit inverters
+* Quiet gate level
 * ------------------------------------------------------------------------------
-XI4p   trim4_bar trim4     vdd       vdd sky130_fd_pr__pfet_g5v0d10v5 w=1  l=1  nf=1 ad=0.29 as=0.29 pd=2.58  ps=2.58
-XI4n   trim4_bar trim4     vss       vss sky130_fd_pr__nfet_g5v0d10v5 w=1  l=1  nf=1 ad=0.29 as=0.29 pd=2.58  ps=2.58
-XI3p   trim3_bar trim3     vdd       vdd sky130_fd_pr__pfet_g5v0d10v5 w=1  l=1  nf=1 ad=0.29 as=0.29 pd=2.58  ps=2.58
-XI3n   trim3_bar trim3     vss       vss sky130_fd_pr__nfet_g5v0d10v5 w=1  l=1  nf=1 ad=0.29 as=0.29 pd=2.58  ps=2.58
-XI2p   trim2_bar trim2     vdd       vdd sky130_fd_pr__pfet_g5v0d10v5 w=1  l=1  nf=1 ad=0.29 as=0.29 pd=2.58  ps=2.58
-XI2n   trim2_bar trim2     vss       vss sky130_fd_pr__nfet_g5v0d10v5 w=1  l=1  nf=1 ad=0.29 as=0.29 pd=2.58  ps=2.58
-XI1p   trim1_bar trim1     vdd       vdd sky130_fd_pr__pfet_g5v0d10v5 w=1  l=1  nf=1 ad=0.29 as=0.29 pd=2.58  ps=2.58
-XI1n   trim1_bar trim1     vss       vss sky130_fd_pr__nfet_g5v0d10v5 w=1  l=1  nf=1 ad=0.29 as=0.29 pd=2.58  ps=2.58
-XI0p   trim0_bar trim0     vdd       vdd sky130_fd_pr__pfet_g5v0d10v5 w=1  l=1  nf=1 ad=0.29 as=0.29 pd=2.58  ps=2.58
-XI0n   trim0_bar trim0     vss       vss sky130_fd_pr__nfet_g5v0d10v5 w=1  l=1  nf=1 ad=0.29 as=0.29 pd=2.58  ps=2.58
+* The switch gates are driven from quiet, not vdd, because gates held at vdd
+* couple the supply ripple into the tap. The gates draw no DC current, so
+* quiet sits at vdd and is filtered above about 10 kHz.
+XRQ1   vdd       quiet_1   vss sky130_fd_pr__res_xhigh_po_0p35 l=150 $ 4 x 1.1 Mohm
+XRQ2   quiet_1   quiet_2   vss sky130_fd_pr__res_xhigh_po_0p35 l=150
+XRQ3   quiet_2   quiet_3   vss sky130_fd_pr__res_xhigh_po_0p35 l=150
+XRQ4   quiet_3   quiet     vss sky130_fd_pr__res_xhigh_po_0p35 l=150
+XCQ1   quiet     vss           sky130_fd_pr__cap_mim_m3_1   w=30 l=30 $ 2 x 1.8 pF, 16 us with RQ
+XCQ2   quiet     vss           sky130_fd_pr__cap_mim_m3_1   w=30 l=30
+
+* ------------------------------------------------------------------------------
+* Trim bit buffers
+* ------------------------------------------------------------------------------
+* Both polarities of each bit come from inverters on quiet, so no switch gate
+* sits on a pin. The PMOS bodies share one n-well on quiet.
+XI4p   trim4_bar trim4     quiet     quiet sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XI4n   trim4_bar trim4     vss       vss   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XB4p   trim4_buf trim4_bar quiet     quiet sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XB4n   trim4_buf trim4_bar vss       vss   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XI3p   trim3_bar trim3     quiet     quiet sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XI3n   trim3_bar trim3     vss       vss   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XB3p   trim3_buf trim3_bar quiet     quiet sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XB3n   trim3_buf trim3_bar vss       vss   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XI2p   trim2_bar trim2     quiet     quiet sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XI2n   trim2_bar trim2     vss       vss   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XB2p   trim2_buf trim2_bar quiet     quiet sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XB2n   trim2_buf trim2_bar vss       vss   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XI1p   trim1_bar trim1     quiet     quiet sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XI1n   trim1_bar trim1     vss       vss   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XB1p   trim1_buf trim1_bar quiet     quiet sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XB1n   trim1_buf trim1_bar vss       vss   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XI0p   trim0_bar trim0     quiet     quiet sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XI0n   trim0_bar trim0     vss       vss   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XB0p   trim0_buf trim0_bar quiet     quiet sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XB0n   trim0_buf trim0_bar vss       vss   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ------------------------------------------------------------------------------
 * Wire loads
@@ -125,75 +156,75 @@ XRU31  tap31    tap30    vss sky130_fd_pr__res_xhigh_po_5p73 l=19.01
 * ------------------------------------------------------------------------------
 * level 1, trim0
 XS1_0     level1_0   trim0_bar  tap0       vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XS1_1     level1_0   trim0      tap1       vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XS1_1     level1_0   trim0_buf  tap1       vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XS1_2     level1_1   trim0_bar  tap2       vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XS1_3     level1_1   trim0      tap3       vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XS1_3     level1_1   trim0_buf  tap3       vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XS1_4     level1_2   trim0_bar  tap4       vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XS1_5     level1_2   trim0      tap5       vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XS1_5     level1_2   trim0_buf  tap5       vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XS1_6     level1_3   trim0_bar  tap6       vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XS1_7     level1_3   trim0      tap7       vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XS1_7     level1_3   trim0_buf  tap7       vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XS1_8     level1_4   trim0_bar  tap8       vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XS1_9     level1_4   trim0      tap9       vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XS1_9     level1_4   trim0_buf  tap9       vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XS1_10    level1_5   trim0_bar  tap10      vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XS1_11    level1_5   trim0      tap11      vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XS1_11    level1_5   trim0_buf  tap11      vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XS1_12    level1_6   trim0_bar  tap12      vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XS1_13    level1_6   trim0      tap13      vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XS1_13    level1_6   trim0_buf  tap13      vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XS1_14    level1_7   trim0_bar  tap14      vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XS1_15    level1_7   trim0      tap15      vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XS1_15    level1_7   trim0_buf  tap15      vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XS1_16    level1_8   trim0_bar  tap16      vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XS1_17    level1_8   trim0      tap17      vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XS1_17    level1_8   trim0_buf  tap17      vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XS1_18    level1_9   trim0_bar  tap18      vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XS1_19    level1_9   trim0      tap19      vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XS1_19    level1_9   trim0_buf  tap19      vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XS1_20    level1_10  trim0_bar  tap20      vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XS1_21    level1_10  trim0      tap21      vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XS1_21    level1_10  trim0_buf  tap21      vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XS1_22    level1_11  trim0_bar  tap22      vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XS1_23    level1_11  trim0      tap23      vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XS1_23    level1_11  trim0_buf  tap23      vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XS1_24    level1_12  trim0_bar  tap24      vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XS1_25    level1_12  trim0      tap25      vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XS1_25    level1_12  trim0_buf  tap25      vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XS1_26    level1_13  trim0_bar  tap26      vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XS1_27    level1_13  trim0      tap27      vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XS1_27    level1_13  trim0_buf  tap27      vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XS1_28    level1_14  trim0_bar  tap28      vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XS1_29    level1_14  trim0      tap29      vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XS1_29    level1_14  trim0_buf  tap29      vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XS1_30    level1_15  trim0_bar  tap30      vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XS1_31    level1_15  trim0      tap31      vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XS1_31    level1_15  trim0_buf  tap31      vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * level 2, trim1
 XS2_0     level2_0   trim1_bar  level1_0   vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XS2_1     level2_0   trim1      level1_1   vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XS2_1     level2_0   trim1_buf  level1_1   vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XS2_2     level2_1   trim1_bar  level1_2   vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XS2_3     level2_1   trim1      level1_3   vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XS2_3     level2_1   trim1_buf  level1_3   vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XS2_4     level2_2   trim1_bar  level1_4   vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XS2_5     level2_2   trim1      level1_5   vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XS2_5     level2_2   trim1_buf  level1_5   vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XS2_6     level2_3   trim1_bar  level1_6   vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XS2_7     level2_3   trim1      level1_7   vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XS2_7     level2_3   trim1_buf  level1_7   vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XS2_8     level2_4   trim1_bar  level1_8   vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XS2_9     level2_4   trim1      level1_9   vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XS2_9     level2_4   trim1_buf  level1_9   vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XS2_10    level2_5   trim1_bar  level1_10  vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XS2_11    level2_5   trim1      level1_11  vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XS2_11    level2_5   trim1_buf  level1_11  vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XS2_12    level2_6   trim1_bar  level1_12  vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XS2_13    level2_6   trim1      level1_13  vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XS2_13    level2_6   trim1_buf  level1_13  vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XS2_14    level2_7   trim1_bar  level1_14  vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XS2_15    level2_7   trim1      level1_15  vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XS2_15    level2_7   trim1_buf  level1_15  vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * level 3, trim2
 XS3_0     level3_0   trim2_bar  level2_0   vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XS3_1     level3_0   trim2      level2_1   vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XS3_1     level3_0   trim2_buf  level2_1   vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XS3_2     level3_1   trim2_bar  level2_2   vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XS3_3     level3_1   trim2      level2_3   vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XS3_3     level3_1   trim2_buf  level2_3   vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XS3_4     level3_2   trim2_bar  level2_4   vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XS3_5     level3_2   trim2      level2_5   vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XS3_5     level3_2   trim2_buf  level2_5   vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XS3_6     level3_3   trim2_bar  level2_6   vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XS3_7     level3_3   trim2      level2_7   vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XS3_7     level3_3   trim2_buf  level2_7   vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * level 4, trim3
 XS4_0     level4_0   trim3_bar  level3_0   vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XS4_1     level4_0   trim3      level3_1   vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XS4_1     level4_0   trim3_buf  level3_1   vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XS4_2     level4_1   trim3_bar  level3_2   vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XS4_3     level4_1   trim3      level3_3   vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XS4_3     level4_1   trim3_buf  level3_3   vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * level 5, trim4
 XS5_0     vtap       trim4_bar  level4_0   vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XS5_1     vtap       trim4      level4_1   vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XS5_1     vtap       trim4_buf  level4_1   vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * ---- end of generated section ----
 
 .ends sum_mirror

@@ -66,7 +66,7 @@ def tree():
             outputs = [f"level{level}_{index}" for index in range(count)]
         lines.append(f"* level {level}, trim{bit}")
         for index, node in enumerate(inputs):
-            gate = f"trim{bit}" if index % 2 else f"trim{bit}_bar"
+            gate = f"trim{bit}_buf" if index % 2 else f"trim{bit}_bar"
             lines.append(switch(f"XS{level}_{index}", outputs[index // 2],
                                 gate, node))
         lines.append("")
