@@ -23,7 +23,11 @@ SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6,
 # Resistor with its coefficients restored
 # ------------------------------------------------------------------------------
 # Body and head equations follow the kit's res_xhigh_po at its nominal width
-# terms. Mismatch and the small voltage coefficient are left out.
+# terms. Mismatch and the small voltage coefficient are left out. The kit
+# states the body's tc1 twice: in its combined library with a term in the sheet
+# resistance (about -2.47e-3 per C), in its reference library without it.
+COMBINED = "-1.47e-3 - 5e-7 * sw_sky130_fd_pr__res_xhigh_po_rs"
+REFERENCE = "-1.47e-3"
 RTC_SUBCKT = """\
 .subckt rtc_xhigh_po r0 r1 sub w=1 l=1
 .param weff  = {w - 0.056 + 2 * sw_polycd}
@@ -35,7 +39,7 @@ rbody  t1 t2 rtc_body r = {rbody}
 rend1  t2 r1 rtc_head r = {rhead}
 xc0    r0 sub sky130_fd_pr__model__parasitic__cap_p2ps w = {weff} l = {l + 2.08} m = 0.5
 xc1    r1 sub sky130_fd_pr__model__parasitic__cap_p2ps w = {weff} l = {l + 2.08} m = 0.5
-.model rtc_body r tc1 = {-1.47e-3 - 5e-7 * sw_sky130_fd_pr__res_xhigh_po_rs} tc2 = 2.7e-6 tnom = 25
+.model rtc_body r tc1 = {BODY_TC1} tc2 = 2.7e-6 tnom = 25
 .model rtc_head r tc1 = -4.3e-4 tc2 = -1.3e-5 tnom = 25
 .ends rtc_xhigh_po
 """
@@ -90,8 +94,9 @@ def split_params(tokens):
 # ------------------------------------------------------------------------------
 # Resistor coefficients
 # ------------------------------------------------------------------------------
-def restore_resistor_tc(text):
-    """Return (netlist, count) with each res_xhigh_po on rtc_xhigh_po."""
+def restore_resistor_tc(text, body_tc1=COMBINED):
+    """Return (netlist, count) with each res_xhigh_po on rtc_xhigh_po, whose
+    body has the temperature coefficient body_tc1 (COMBINED or REFERENCE)."""
     out, count = [], 0
     for line in logical_lines(text):
         stripped = line.strip()
@@ -128,7 +133,7 @@ def restore_resistor_tc(text):
         count += 1
     if count == 0:
         raise NetlistError("no res_xhigh_po instance in the netlist")
-    return RTC_SUBCKT + "\n".join(out) + "\n", count
+    return RTC_SUBCKT.replace("BODY_TC1", body_tc1) + "\n".join(out) + "\n", count
 
 
 # ------------------------------------------------------------------------------

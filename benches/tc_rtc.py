@@ -3,28 +3,36 @@
 # tc_rtc.py    tc sweep with res_xhigh_po coefficients restored
 # ==============================================================================
 
-import sys
-
 from command_bench import (BenchError, deck_body, environment, fail, figures,
                            run_ngspice)
-from netlist_edit import NetlistError, restore_resistor_tc
+from netlist_edit import COMBINED, REFERENCE, NetlistError, restore_resistor_tc
+
+# figure name and the kit statement of the body coefficient that it restores
+LIBRARIES = [("tc_ppm", "combined", COMBINED), ("tc_ref_ppm", "reference", REFERENCE)]
 
 
 def main():
+    results = {}
     try:
         header, netlist, folder = environment()
-        edited, count = restore_resistor_tc(netlist.read_text())
-        (folder / "cells_rtc.spice").write_text(edited)
-        deck = (f"tc_rtc: tc sweep, {count} res_xhigh_po with coefficients\n"
-                f".include {header}\n"
-                f".include {folder / 'cells_rtc.spice'}\n"
-                + deck_body("benches/tc.sp"))
-        found = figures(run_ngspice(deck, folder, "tc_rtc"))
+        for figure, library, body_tc1 in LIBRARIES:
+            edited, count = restore_resistor_tc(netlist.read_text(), body_tc1)
+            cells = folder / f"cells_rtc_{library}.spice"
+            cells.write_text(edited)
+            deck = (f"tc_rtc: tc sweep, {count} res_xhigh_po with the {library} "
+                    f"library's coefficients\n"
+                    f".include {header}\n"
+                    f".include {cells}\n"
+                    + deck_body("benches/tc.sp"))
+            found = figures(run_ngspice(deck, folder, f"tc_rtc_{library}"))
+            if "tc_ppm" not in found:
+                raise BenchError(f"the {library} sweep printed no tc_ppm "
+                                 "(a loop outside its window)")
+            results[figure] = found["tc_ppm"]
     except (BenchError, NetlistError, OSError) as error:
         fail(error)
-    if "tc_ppm" not in found:
-        fail("the sweep printed no tc_ppm (a loop outside its window)")
-    print(f"tc_ppm = {found['tc_ppm']:.3f}")
+    for figure, value in results.items():
+        print(f"{figure} = {value:.3f}")
 
 
 if __name__ == "__main__":
