@@ -42,7 +42,7 @@ SWITCHES = ["MC_MM_SWITCH=0", "MC_PR_SWITCH=0", "corner_factor=1",
 # The ladder, the tap tree and the filter carry no loop, and their voltages
 # follow the trim code. A nodeset on them biases the solution of another code
 # (vtap 0.65 mV off the selected tap), so they are left to the solver.
-FREE = re.compile(r"\.(tap\d+|base\d+|level\d+_\d+|trim\d_bar|vtap)$|\.xfilter\.")
+FREE = re.compile(r"\.(tap\d+|base\d+|level\d+_\d+|trim\d_bar|trim\d_buf|vtap)$|\.xfilter\.")
 LINE = re.compile(r"^(xdut\.[\w.]+)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
@@ -110,7 +110,23 @@ def render(runs, supplies):
         guess = (f"{{{a:.5f}{b:+.4e}*tnode{c:+.4e}*tnode*tnode"
                  f"{slope:+.4f}*(vdd-{VDD})}}")
         out.append(f".nodeset v({name})={guess}")
+    out += buffers()
     return "\n".join(out) + "\n"
+
+
+def buffers():
+    """Logic levels of the trim buffers, from the parameter code.
+
+    The buffer outputs sit exactly at quiet (vdd in DC) or at 0 V. Left to
+    the solver, each new code starts with every switch off and falls into
+    gmin stepping, where the poly resistor model fails."""
+    lines = ["* trim buffers, quiet is vdd in DC"]
+    for bit in range(5):
+        level = (f"(floor(code/{2 ** bit}+1e-3)"
+                 f"-2*floor(code/{2 ** (bit + 1)}+1e-3))")
+        lines.append(f".nodeset v(xdut.xsum.trim{bit}_buf)={{vdd*{level}}}")
+        lines.append(f".nodeset v(xdut.xsum.trim{bit}_bar)={{vdd*(1-{level})}}")
+    return lines
 
 
 def solve(temp, vdd=VDD):

@@ -28,7 +28,8 @@ destroy all
 * ------------------------------------------------------------------------------
 * One operating point per code
 * ------------------------------------------------------------------------------
-* The code is changed with alter, so each point starts from the nodesets.
+* The code is changed through its parameter and a reset, so each point
+* starts from the nodesets, which set the trim buffers from the code.
 * The window is scaled by each code's nominal tap ratio (111.9 + code units
 * against 127.9 at code 10000).
 set live = 1
@@ -39,7 +40,8 @@ set stepmax = -1
 set stepmin = 1
 set errmin = 100
 foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
-  alter vcode dc = $c
+  alterparam code = $c
+  reset
   op
   let scale = (111.9 + $c) / 127.9
   let vr = v(vref)

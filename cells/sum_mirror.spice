@@ -36,10 +36,25 @@ XM11a  casc_x    pcas      diode_x   vdd sky130_fd_pr__pfet_g5v0d10v5 w=32 l=4  
 XM11b  sum       pcas2     casc_x    vdd sky130_fd_pr__pfet_g5v0d10v5 w=32 l=8  nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ matches M12b
 XM12   out_x     sum       vdd       vdd sky130_fd_pr__pfet_g5v0d10v5 w=16 l=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matches M11
 XM12a  out_y     pcas      out_x     vdd sky130_fd_pr__pfet_g5v0d10v5 w=32 l=4  nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ matches M11a
-* XM12b takes the drop from out_y to the ladder, up to 4 V at 5.5 V, so that
-* M12a sees what M11a sees. Its substrate current leaves by its drain into R3,
-* which is why it is long.
-XM12b  tap31     pcas2     out_y     vdd sky130_fd_pr__pfet_g5v0d10v5 w=32 l=8  nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ L=8 for low impact ionisation
+* XM12b and XM12c share the drop from out_y to the ladder, up to 4 V at 5.5 V,
+* so that M12a sees what M11a sees and neither cascode sees more than about
+* 2 V. Their substrate current leaves by the drain into R3, and at 4 V across
+* one device it was 0.18 % of the output current at ss, -40 C.
+XM12b  out_z     pcas2     out_y     vdd   sky130_fd_pr__pfet_g5v0d10v5 w=32 l=8  nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ matches M11b
+XM12c  tap31     hvc       out_z     out_z sky130_fd_pr__pfet_g5v0d10v5 w=32 l=8  nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ own well, no body effect at 3.0 V
+
+* hvc sits at 0.3 vdd: low enough at 3.0 V to keep XM12b saturated, high
+* enough at 5.5 V to split the drop evenly. 10 x 1.1 Mohm, 0.33 uA at 3.6 V.
+XRD1   vdd       hvc_1     vss sky130_fd_pr__res_xhigh_po_0p35 l=150
+XRD2   hvc_1     hvc_2     vss sky130_fd_pr__res_xhigh_po_0p35 l=150
+XRD3   hvc_2     hvc_3     vss sky130_fd_pr__res_xhigh_po_0p35 l=150
+XRD4   hvc_3     hvc_4     vss sky130_fd_pr__res_xhigh_po_0p35 l=150
+XRD5   hvc_4     hvc_5     vss sky130_fd_pr__res_xhigh_po_0p35 l=150
+XRD6   hvc_5     hvc_6     vss sky130_fd_pr__res_xhigh_po_0p35 l=150
+XRD7   hvc_6     hvc       vss sky130_fd_pr__res_xhigh_po_0p35 l=150
+XRD8   hvc       hvc_8     vss sky130_fd_pr__res_xhigh_po_0p35 l=150
+XRD9   hvc_8     hvc_9     vss sky130_fd_pr__res_xhigh_po_0p35 l=150
+XRD10  hvc_9     vss       vss sky130_fd_pr__res_xhigh_po_0p35 l=150
 
 * ------------------------------------------------------------------------------
 * PMOS cascode bias
@@ -101,55 +116,55 @@ Cw_hvb  hvb      vss 10f  $ wire estimate, high-voltage cascode bias
 * R3 ladder, Rbase plus 31 units
 * ------------------------------------------------------------------------------
 * Rbase in segments of the unit width, tap0 at its top
-XRB1   tap0     base1    vss sky130_fd_pr__res_xhigh_po_5p73 l=133.54
-XRB2   base1    base2    vss sky130_fd_pr__res_xhigh_po_5p73 l=133.54
-XRB3   base2    base3    vss sky130_fd_pr__res_xhigh_po_5p73 l=133.54
-XRB4   base3    base4    vss sky130_fd_pr__res_xhigh_po_5p73 l=133.54
-XRB5   base4    base5    vss sky130_fd_pr__res_xhigh_po_5p73 l=133.54
-XRB6   base5    base6    vss sky130_fd_pr__res_xhigh_po_5p73 l=133.54
-XRB7   base6    base7    vss sky130_fd_pr__res_xhigh_po_5p73 l=133.54
-XRB8   base7    base8    vss sky130_fd_pr__res_xhigh_po_5p73 l=133.54
-XRB9   base8    base9    vss sky130_fd_pr__res_xhigh_po_5p73 l=133.54
-XRB10  base9    base10   vss sky130_fd_pr__res_xhigh_po_5p73 l=133.54
-XRB11  base10   base11   vss sky130_fd_pr__res_xhigh_po_5p73 l=133.54
-XRB12  base11   base12   vss sky130_fd_pr__res_xhigh_po_5p73 l=133.54
-XRB13  base12   base13   vss sky130_fd_pr__res_xhigh_po_5p73 l=133.54
-XRB14  base13   base14   vss sky130_fd_pr__res_xhigh_po_5p73 l=133.54
-XRB15  base14   base15   vss sky130_fd_pr__res_xhigh_po_5p73 l=133.54
-XRB16  base15   vss      vss sky130_fd_pr__res_xhigh_po_5p73 l=133.54
+XRB1   tap0     base1    vss sky130_fd_pr__res_xhigh_po_5p73 l=127.76
+XRB2   base1    base2    vss sky130_fd_pr__res_xhigh_po_5p73 l=127.76
+XRB3   base2    base3    vss sky130_fd_pr__res_xhigh_po_5p73 l=127.76
+XRB4   base3    base4    vss sky130_fd_pr__res_xhigh_po_5p73 l=127.76
+XRB5   base4    base5    vss sky130_fd_pr__res_xhigh_po_5p73 l=127.76
+XRB6   base5    base6    vss sky130_fd_pr__res_xhigh_po_5p73 l=127.76
+XRB7   base6    base7    vss sky130_fd_pr__res_xhigh_po_5p73 l=127.76
+XRB8   base7    base8    vss sky130_fd_pr__res_xhigh_po_5p73 l=127.76
+XRB9   base8    base9    vss sky130_fd_pr__res_xhigh_po_5p73 l=127.76
+XRB10  base9    base10   vss sky130_fd_pr__res_xhigh_po_5p73 l=127.76
+XRB11  base10   base11   vss sky130_fd_pr__res_xhigh_po_5p73 l=127.76
+XRB12  base11   base12   vss sky130_fd_pr__res_xhigh_po_5p73 l=127.76
+XRB13  base12   base13   vss sky130_fd_pr__res_xhigh_po_5p73 l=127.76
+XRB14  base13   base14   vss sky130_fd_pr__res_xhigh_po_5p73 l=127.76
+XRB15  base14   base15   vss sky130_fd_pr__res_xhigh_po_5p73 l=127.76
+XRB16  base15   vss      vss sky130_fd_pr__res_xhigh_po_5p73 l=127.76
 
 * trim units, tap k sits k units above tap0
-XRU1   tap1     tap0     vss sky130_fd_pr__res_xhigh_po_5p73 l=19.01
-XRU2   tap2     tap1     vss sky130_fd_pr__res_xhigh_po_5p73 l=19.01
-XRU3   tap3     tap2     vss sky130_fd_pr__res_xhigh_po_5p73 l=19.01
-XRU4   tap4     tap3     vss sky130_fd_pr__res_xhigh_po_5p73 l=19.01
-XRU5   tap5     tap4     vss sky130_fd_pr__res_xhigh_po_5p73 l=19.01
-XRU6   tap6     tap5     vss sky130_fd_pr__res_xhigh_po_5p73 l=19.01
-XRU7   tap7     tap6     vss sky130_fd_pr__res_xhigh_po_5p73 l=19.01
-XRU8   tap8     tap7     vss sky130_fd_pr__res_xhigh_po_5p73 l=19.01
-XRU9   tap9     tap8     vss sky130_fd_pr__res_xhigh_po_5p73 l=19.01
-XRU10  tap10    tap9     vss sky130_fd_pr__res_xhigh_po_5p73 l=19.01
-XRU11  tap11    tap10    vss sky130_fd_pr__res_xhigh_po_5p73 l=19.01
-XRU12  tap12    tap11    vss sky130_fd_pr__res_xhigh_po_5p73 l=19.01
-XRU13  tap13    tap12    vss sky130_fd_pr__res_xhigh_po_5p73 l=19.01
-XRU14  tap14    tap13    vss sky130_fd_pr__res_xhigh_po_5p73 l=19.01
-XRU15  tap15    tap14    vss sky130_fd_pr__res_xhigh_po_5p73 l=19.01
-XRU16  tap16    tap15    vss sky130_fd_pr__res_xhigh_po_5p73 l=19.01
-XRU17  tap17    tap16    vss sky130_fd_pr__res_xhigh_po_5p73 l=19.01
-XRU18  tap18    tap17    vss sky130_fd_pr__res_xhigh_po_5p73 l=19.01
-XRU19  tap19    tap18    vss sky130_fd_pr__res_xhigh_po_5p73 l=19.01
-XRU20  tap20    tap19    vss sky130_fd_pr__res_xhigh_po_5p73 l=19.01
-XRU21  tap21    tap20    vss sky130_fd_pr__res_xhigh_po_5p73 l=19.01
-XRU22  tap22    tap21    vss sky130_fd_pr__res_xhigh_po_5p73 l=19.01
-XRU23  tap23    tap22    vss sky130_fd_pr__res_xhigh_po_5p73 l=19.01
-XRU24  tap24    tap23    vss sky130_fd_pr__res_xhigh_po_5p73 l=19.01
-XRU25  tap25    tap24    vss sky130_fd_pr__res_xhigh_po_5p73 l=19.01
-XRU26  tap26    tap25    vss sky130_fd_pr__res_xhigh_po_5p73 l=19.01
-XRU27  tap27    tap26    vss sky130_fd_pr__res_xhigh_po_5p73 l=19.01
-XRU28  tap28    tap27    vss sky130_fd_pr__res_xhigh_po_5p73 l=19.01
-XRU29  tap29    tap28    vss sky130_fd_pr__res_xhigh_po_5p73 l=19.01
-XRU30  tap30    tap29    vss sky130_fd_pr__res_xhigh_po_5p73 l=19.01
-XRU31  tap31    tap30    vss sky130_fd_pr__res_xhigh_po_5p73 l=19.01
+XRU1   tap1     tap0     vss sky130_fd_pr__res_xhigh_po_5p73 l=18.18
+XRU2   tap2     tap1     vss sky130_fd_pr__res_xhigh_po_5p73 l=18.18
+XRU3   tap3     tap2     vss sky130_fd_pr__res_xhigh_po_5p73 l=18.18
+XRU4   tap4     tap3     vss sky130_fd_pr__res_xhigh_po_5p73 l=18.18
+XRU5   tap5     tap4     vss sky130_fd_pr__res_xhigh_po_5p73 l=18.18
+XRU6   tap6     tap5     vss sky130_fd_pr__res_xhigh_po_5p73 l=18.18
+XRU7   tap7     tap6     vss sky130_fd_pr__res_xhigh_po_5p73 l=18.18
+XRU8   tap8     tap7     vss sky130_fd_pr__res_xhigh_po_5p73 l=18.18
+XRU9   tap9     tap8     vss sky130_fd_pr__res_xhigh_po_5p73 l=18.18
+XRU10  tap10    tap9     vss sky130_fd_pr__res_xhigh_po_5p73 l=18.18
+XRU11  tap11    tap10    vss sky130_fd_pr__res_xhigh_po_5p73 l=18.18
+XRU12  tap12    tap11    vss sky130_fd_pr__res_xhigh_po_5p73 l=18.18
+XRU13  tap13    tap12    vss sky130_fd_pr__res_xhigh_po_5p73 l=18.18
+XRU14  tap14    tap13    vss sky130_fd_pr__res_xhigh_po_5p73 l=18.18
+XRU15  tap15    tap14    vss sky130_fd_pr__res_xhigh_po_5p73 l=18.18
+XRU16  tap16    tap15    vss sky130_fd_pr__res_xhigh_po_5p73 l=18.18
+XRU17  tap17    tap16    vss sky130_fd_pr__res_xhigh_po_5p73 l=18.18
+XRU18  tap18    tap17    vss sky130_fd_pr__res_xhigh_po_5p73 l=18.18
+XRU19  tap19    tap18    vss sky130_fd_pr__res_xhigh_po_5p73 l=18.18
+XRU20  tap20    tap19    vss sky130_fd_pr__res_xhigh_po_5p73 l=18.18
+XRU21  tap21    tap20    vss sky130_fd_pr__res_xhigh_po_5p73 l=18.18
+XRU22  tap22    tap21    vss sky130_fd_pr__res_xhigh_po_5p73 l=18.18
+XRU23  tap23    tap22    vss sky130_fd_pr__res_xhigh_po_5p73 l=18.18
+XRU24  tap24    tap23    vss sky130_fd_pr__res_xhigh_po_5p73 l=18.18
+XRU25  tap25    tap24    vss sky130_fd_pr__res_xhigh_po_5p73 l=18.18
+XRU26  tap26    tap25    vss sky130_fd_pr__res_xhigh_po_5p73 l=18.18
+XRU27  tap27    tap26    vss sky130_fd_pr__res_xhigh_po_5p73 l=18.18
+XRU28  tap28    tap27    vss sky130_fd_pr__res_xhigh_po_5p73 l=18.18
+XRU29  tap29    tap28    vss sky130_fd_pr__res_xhigh_po_5p73 l=18.18
+XRU30  tap30    tap29    vss sky130_fd_pr__res_xhigh_po_5p73 l=18.18
+XRU31  tap31    tap30    vss sky130_fd_pr__res_xhigh_po_5p73 l=18.18
 
 * ------------------------------------------------------------------------------
 * Tap tree, trim0 at the first level

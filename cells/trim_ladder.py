@@ -16,9 +16,9 @@ RULE = "* " + "-" * 78
 # ladder
 BITS = 5
 TAPS = 2 ** BITS
-UNIT_LENGTH = 19.01      # 5.73 um wide, about 6.6 kohm and 109 um2
+UNIT_LENGTH = 18.18      # 5.73 um wide, about 6.4 kohm and 104 um2
 BASE_SEGMENTS = 16
-BASE_LENGTH = 133.54     # 16 segments make 111.9 units
+BASE_LENGTH = 127.76     # 16 segments make 111.9 units
 
 # switches
 SWITCH_W = 2
