@@ -1,0 +1,137 @@
+# ==============================================================================
+# bravtr.tcl    Bravtr core, three pieces placed and wired
+# ==============================================================================
+
+source layout/vtp_piece.tcl
+source layout/ptat_piece.tcl
+source layout/out_piece.tcl
+
+namespace eval top {
+    variable place
+}
+
+proc top::q {value} {
+    return [format %.3f [expr {round($value * 200.0) / 200.0}]]
+}
+
+proc top::rect {layer x1 y1 x2 y2} {
+    box [q $x1]um [q $y1]um [q $x2]um [q $y2]um
+    paint $layer
+}
+
+# A port of a placed piece, in core coordinates: llx lly urx ury
+proc top::where {piece net} {
+    variable place
+    lassign $::piece_port($piece,$net) x1 y1 x2 y2
+    set dx $place($piece)
+    return [list [expr {$x1 + $dx}] $y1 [expr {$x2 + $dx}] $y2]
+}
+
+proc top::centre_y {piece net} {
+    lassign [where $piece $net] x1 y1 x2 y2
+    return [expr {($y1 + $y2) / 2.0}]
+}
+
+# Metal3 from the right edge of one piece's port, across a gap, to the left
+# edge of another's: out along the first port, up or down at x, then in.
+proc top::join {from to net x} {
+    lassign [where $from $net] fx1 fy1 fx2 fy2
+    lassign [where $to $net] tx1 ty1 tx2 ty2
+    set fy [expr {($fy1 + $fy2) / 2.0}]
+    set ty [expr {($ty1 + $ty2) / 2.0}]
+    rect metal3 $fx1 [expr {$fy - 0.5}] [expr {$x + 0.5}] [expr {$fy + 0.5}]
+    rect metal3 [expr {$x - 0.5}] [expr {min($fy, $ty) - 0.5}] [expr {$x + 0.5}] [expr {max($fy, $ty) + 0.5}]
+    rect metal3 [expr {$x - 0.5}] [expr {$ty - 0.5}] $tx2 [expr {$ty + 0.5}]
+}
+
+proc top::pin {net x1 y1 x2 y2 index} {
+    rect metal3 $x1 $y1 $x2 $y2
+    box [q $x1]um [q $y1]um [q $x2]um [q $y2]um
+    label $net c metal3
+    port make $index
+}
+
+# ------------------------------------------------------------------------------
+# Pieces
+# ------------------------------------------------------------------------------
+set vtp_size  [draw_vtp_piece]
+draw_ptat_piece
+set out_size  [draw_out_piece]
+
+load bravtr
+snap internal
+
+# vtp_piece, ptat_piece and out_piece from left to right, bottoms on y = 0
+set gap_left   14.0
+set gap_right  12.0
+set top::place(vtp_piece)  0.0
+set top::place(ptat_piece) [expr {[lindex $piece_port(vtp_piece,vss) 2] + $gap_left}]
+set top::place(out_piece)  [expr {$top::place(ptat_piece) + [lindex $piece_port(ptat_piece,vss) 2] + $gap_right}]
+
+foreach piece {vtp_piece ptat_piece out_piece} {
+    box 0um 0um 0um 0um
+    getcell $piece
+    move to [top::q $top::place($piece)]um 0um
+    select clear
+}
+
+set width [expr {$top::place(out_piece) + [lindex $piece_port(out_piece,vss) 2]}]
+set height 0.0
+foreach piece {vtp_piece ptat_piece out_piece} {
+    set height [expr {max($height, [lindex $piece_port($piece,vdd) 3])}]
+}
+
+# ------------------------------------------------------------------------------
+# Supplies
+# ------------------------------------------------------------------------------
+# vss straps meet across the gaps at the bottom. vdd straps rise to one bus
+# above the tallest piece, only over the empty ground above each outline.
+set vss_top 2.0
+top::rect metal3 0 0 $width $vss_top
+
+set bus_low  [expr {$height + 2.0}]
+set bus_high [expr {$height + 5.0}]
+top::rect metal3 0 $bus_low $width $bus_high
+foreach piece {vtp_piece ptat_piece out_piece} {
+    lassign [top::where $piece vdd] x1 y1 x2 y2
+    foreach share {0.0 0.5 1.0} {
+        set x [expr {$x1 + 3.0 + $share * ($x2 - $x1 - 6.0)}]
+        top::rect metal3 [expr {$x - 3.0}] $y1 [expr {$x + 3.0}] $bus_high
+    }
+}
+
+# ------------------------------------------------------------------------------
+# Signals between pieces
+# ------------------------------------------------------------------------------
+# In the left gap src1 takes the leftmost track and xs the rightmost, so no
+# two of the three wires cross.
+set gap_x [lindex $piece_port(vtp_piece,vss) 2]
+top::join vtp_piece ptat_piece src1 [expr {$gap_x + 3.0}]
+top::join vtp_piece ptat_piece hvb  [expr {$gap_x + 6.5}]
+top::join vtp_piece ptat_piece xs   [expr {$gap_x + 10.0}]
+
+set gap_x [expr {$top::place(ptat_piece) + [lindex $piece_port(ptat_piece,vss) 2]}]
+top::join ptat_piece out_piece tap31 [expr {$gap_x + 6.0}]
+
+# ------------------------------------------------------------------------------
+# Pins
+# ------------------------------------------------------------------------------
+top::pin vdd 0 $bus_low 4.0 $bus_high 1
+top::pin vss 0 0 4.0 $vss_top 2
+set index 3
+foreach net {trim4 trim3 trim2 trim1 trim0 vref} {
+    lassign [top::where out_piece $net] x1 y1 x2 y2
+    top::pin $net $x1 $y1 [expr {$x2 + 4.0}] $y2 $index
+    incr index
+}
+
+# ------------------------------------------------------------------------------
+# Output
+# ------------------------------------------------------------------------------
+# The GDS is written before any full DRC style is loaded, because that style
+# changes the output style and drops the res_xhigh_po implant layer.
+select top cell
+puts "bravtr: [top::q $width] um by [top::q $bus_high] um"
+file mkdir build/gds
+gds write build/gds/bravtr.gds
+quit -noprompt
