@@ -7,12 +7,12 @@ BENCHES  := vref tc trim line psrr ripple startup idd tc_rtc loop
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON   ?= python3
 
-.PHONY: all check test signoff kit headroom nodeset clean
+.PHONY: all check test signoff layout kit headroom nodeset clean
 
 # ------------------------------------------------------------------------------
 # Benches at the typical corner
 # ------------------------------------------------------------------------------
-all:
+all: layout
 	@set -e; for bench in $(BENCHES); do \
 	  signoff sim $(CONFIG) $$bench --corner tt > build/$$bench.tt.txt 2>&1 || \
 	    { cat build/$$bench.tt.txt; exit 1; }; \
@@ -25,9 +25,21 @@ build:
 	mkdir -p build
 
 # ------------------------------------------------------------------------------
+# Layout
+# ------------------------------------------------------------------------------
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout:
+	$(MAGIC) layout/bravtr.tcl > build/layout.log 2>&1 || { cat build/layout.log; exit 1; }
+	@grep "^bravtr:" build/layout.log
+	@test -s build/gds/bravtr.gds
+
+layout: | build
+
+# ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
-check: test signoff
+check: test layout signoff
 	@echo "---- signoff/pending ----"
 	@cat signoff/pending
 

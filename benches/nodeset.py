@@ -43,6 +43,9 @@ SWITCHES = ["MC_MM_SWITCH=0", "MC_PR_SWITCH=0", "corner_factor=1",
 # follow the trim code. A nodeset on them biases the solution of another code
 # (vtap 0.65 mV off the selected tap), so they are left to the solver.
 FREE = re.compile(r"\.(tap\d+|base\d+|level\d+_\d+|trim\d_bar|trim\d_buf|vtap)$|\.xfilter\.")
+# Inner nodes of resistor chains: LVS merges series resistors, so the
+# extracted netlist does not name them, and a nodeset on them is an error.
+CHAIN = re.compile(r"\.(r1_\d+|r2_\d+|hvc_\d+|quiet_\d+)$")
 LINE = re.compile(r"^(xdut\.[\w.]+)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
@@ -102,7 +105,7 @@ def render(runs, supplies):
            ".param tnode = 27"]
     every = list(runs.values()) + list(supplies.values())
     names = sorted(name for name in set.intersection(*(set(nodes) for nodes in every))
-                   if not FREE.search(name))
+                   if not FREE.search(name) and not CHAIN.search(name))
     for name in names:
         a, b, c = fit([(temp, runs[temp][name]) for temp in TEMPS])
         low, high = (supplies[vdd][name] for vdd in SUPPLIES)

@@ -4,23 +4,54 @@ psrr: supply rejection by AC sweep, output filter included
 * ==============================================================================
 
 .param code = 16
-vsup    supply 0 dc {vdd} ac 1 pwl (0 0 10u {vdd})
+* While ramp is 1 the supply's DC value is 0 V, so the ramp starts from an
+* operating point with every node at 0 V. With uic the nodesets would set
+* the loops' nodes to their running values at t = 0.
+.param ramp = 1
+vsup    supply 0 dc {vdd * (1 - ramp)} ac 1 pwl (0 0 10u {vdd})
 .include benches/fixture.spice
 .include cells/bravtr.spice
 .include benches/nodeset.spice
 
 .control
 set num_threads=1
-option reltol=1e-5
 save vref vdd code xdut.xptat.src1 xdut.xvtp.g5
 
 * ------------------------------------------------------------------------------
-* Start-up from the dead state
+* Start-up from the dead state, within the physical range
 * ------------------------------------------------------------------------------
 * The nodesets would find the running state even where the start-up fails,
 * so the AC sweep only counts if a ramp from 0 V reaches the same state.
+* A run in which VREF, src1 or g5 leaves the rails by more than 0.5 V has hit
+* the runaway of the kit's res_xhigh_po model (doc/failures.rst, section 5),
+* and is repeated once on a finer grid, held to the same test. A run is
+* stopped once one of these nodes passes 6 V or -0.5 V.
 option method=gear
-tran 0.1u 300u 0 0.5u uic
+set wild = 1
+set repeated = -1
+foreach step 0.5u 0.2u
+  if $wild = 1
+    let count = $repeated + 1
+    set repeated = "$&count"
+    delete all
+    foreach node vref xdut.xptat.src1 xdut.xvtp.g5
+      stop when v($node) > 6
+      stop when v($node) < -0.5
+    end
+    tran 0.1u 300u 0 $step
+    let top = v(vdd) + 0.5
+    set wild = 0
+    foreach node vref xdut.xptat.src1 xdut.xvtp.g5
+      if maximum(v($node) - top) > 0
+        set wild = 1
+      end
+      if minimum(v($node)) < -0.5
+        set wild = 1
+      end
+    end
+  end
+end
+echo "repeated_runs = $repeated"
 let last = length(v(vref)) - 1
 let vend = v(vref)[last]
 let r1end = v(vdd)[last] - v(xdut.xptat.src1)[last]
@@ -34,18 +65,25 @@ set r1start = "$&r1end"
 set r2start = "$&r2end"
 let tcircuit = @rsup[temp]
 alterparam tnode = $&tcircuit
+alterparam ramp = 0
 reset
 destroy all
 
 * ------------------------------------------------------------------------------
 * Operating point
 * ------------------------------------------------------------------------------
+* The tight tolerance is set only here: on the ramp from 0 V it stopped the
+* extracted core's transient at 1 ns with a timestep too small.
+option reltol=1e-5
 op
 let vop = v(vref)
 set vopval = "$&vop"
 let vr1 = v(vdd) - v(xdut.xptat.src1)
 let vr2 = v(vdd) - v(xdut.xvtp.g5)
 set live = 1
+if $wild = 1
+  set live = 0
+end
 if $vstart < 0.704 * $window
   set live = 0
 end
@@ -79,6 +117,8 @@ let rej = -db(gain)
 let f = frequency
 let rej1 = rej[120]
 let rej10 = rej[140]
+* worst point of the whole sweep, 1 Hz to 100 MHz
+let rejmin = vecmin(rej)
 if abs(f[120] - 1e6) > 1
   set live = 0
 end
@@ -89,6 +129,7 @@ end
 if $live = 1
   echo "rej_1meg_db = $&rej1"
   echo "rej_10meg_db = $&rej10"
+  echo "rej_min_db = $&rejmin"
 else
   echo "no figure: VREF $vstart V after the ramp and $vopval V at the operating point"
 end

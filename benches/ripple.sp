@@ -13,7 +13,39 @@ vsine   supply ramp sin (0 0.1 1meg 100u)
 set num_threads=1
 save vref vdd xdut.xptat.src1 xdut.xvtp.g5
 option method=gear
-tran 5n 140u 0 25n
+
+* ------------------------------------------------------------------------------
+* Start-up and sine, within the physical range
+* ------------------------------------------------------------------------------
+* A run in which VREF, src1 or g5 leaves the rails by more than 0.5 V has hit
+* the runaway of the kit's res_xhigh_po model (doc/failures.rst, section 5),
+* and is repeated once on a finer grid, held to the same test. A run is
+* stopped once one of these nodes passes 6 V or -0.5 V.
+set wild = 1
+set repeated = -1
+foreach step 25n 10n
+  if $wild = 1
+    let count = $repeated + 1
+    set repeated = "$&count"
+    delete all
+    foreach node vref xdut.xptat.src1 xdut.xvtp.g5
+      stop when v($node) > 6
+      stop when v($node) < -0.5
+    end
+    tran 5n 140u 0 $step
+    let top = v(vdd) + 0.5
+    set wild = 0
+    foreach node vref xdut.xptat.src1 xdut.xvtp.g5
+      if maximum(v($node) - top) > 0
+        set wild = 1
+      end
+      if minimum(v($node)) < -0.5
+        set wild = 1
+      end
+    end
+  end
+end
+echo "repeated_runs = $repeated"
 
 * ------------------------------------------------------------------------------
 * Operating window before the sine starts
@@ -27,6 +59,9 @@ meas tran vstart  find v(vref) at=99u
 meas tran r1start find vr1 at=99u
 meas tran r2start find vr2 at=99u
 set live = 1
+if $wild = 1
+  set live = 0
+end
 if vstart < 0.704
   set live = 0
 end

@@ -14,7 +14,39 @@ save vref vdd xdut.xptat.src1 xdut.xvtp.g5
 
 * Every node starts at 0 V, so both loops begin in their zero-current state.
 option method=gear
-tran 0.1u 600u 0 0.5u uic
+
+* ------------------------------------------------------------------------------
+* Start-up, within the physical range
+* ------------------------------------------------------------------------------
+* A run in which VREF, src1 or g5 leaves the rails by more than 0.5 V has hit
+* the runaway of the kit's res_xhigh_po model (doc/failures.rst, section 5),
+* and is repeated once on a finer grid, held to the same test. A run is
+* stopped once one of these nodes passes 6 V or -0.5 V.
+set wild = 1
+set repeated = -1
+foreach step 0.5u 0.2u
+  if $wild = 1
+    let count = $repeated + 1
+    set repeated = "$&count"
+    delete all
+    foreach node vref xdut.xptat.src1 xdut.xvtp.g5
+      stop when v($node) > 6
+      stop when v($node) < -0.5
+    end
+    tran 0.1u 600u 0 $step uic
+    let top = v(vdd) + 0.5
+    set wild = 0
+    foreach node vref xdut.xptat.src1 xdut.xvtp.g5
+      if maximum(v($node) - top) > 0
+        set wild = 1
+      end
+      if minimum(v($node)) < -0.5
+        set wild = 1
+      end
+    end
+  end
+end
+echo "repeated_runs = $repeated"
 
 * ------------------------------------------------------------------------------
 * Loops at 300 us
@@ -47,6 +79,9 @@ end
 let settle = tt[k + 1] * 1e6
 
 set live = 1
+if $wild = 1
+  set live = 0
+end
 if vfinal < 0.704
   set live = 0
 end

@@ -13,35 +13,65 @@ set num_threads=1
 save vref vdd xdut.xptat.src1 xdut.xvtp.g5
 option method=gear
 * ------------------------------------------------------------------------------
-* Start-up, then the operating window at the end of the run
+* Start-up, physical range, then the operating window at the end of the run
 * ------------------------------------------------------------------------------
-* A rare mismatch sample drives the poly resistor model into its false state
-* (VREF near 26 kV) on one time grid and not on another. A run outside the
-* window is therefore repeated once on a finer grid, and the second run is
-* held to the same window, so a dead reference still prints no figure.
-set live = 0
+* The kit's res_xhigh_po body turns to a negative resistance beyond about 75 V
+* (1p41 units) to 120 V (0p69 units), and a step that lands there runs away
+* with hundreds of volts and VREF in kV. A run in which VREF, src1 or g5 leaves
+* the rails by more than 0.5 V is therefore repeated once on a 0.2 us grid.
+* The repeat is held to the same range and window, so a dead reference still
+* prints no figure. A run is stopped once one of these nodes passes 6 V or
+* -0.5 V, because a runaway left to itself can end in a timestep too small,
+* which voids the run.
+set wild = 1
+set repeated = -1
 foreach step 0.5u 0.2u
-  if $live = 0
+  if $wild = 1
+    let count = $repeated + 1
+    set repeated = "$&count"
+    delete all
+    foreach node vref xdut.xptat.src1 xdut.xvtp.g5
+      stop when v($node) > 6
+      stop when v($node) < -0.5
+    end
     tran 0.1u 300u 0 $step
-    let vr1 = v(vdd) - v(xdut.xptat.src1)
-    let vr2 = v(vdd) - v(xdut.xvtp.g5)
-    let vend = v(vref)[length(v(vref)) - 1]
-    let r1end = vr1[length(vr1) - 1]
-    let r2end = vr2[length(vr2) - 1]
-    set live = 1
-    if vend < 0.704
-      set live = 0
+    let top = v(vdd) + 0.5
+    set wild = 0
+    foreach node vref xdut.xptat.src1 xdut.xvtp.g5
+      if maximum(v($node) - top) > 0
+        set wild = 1
+      end
+      if minimum(v($node)) < -0.5
+        set wild = 1
+      end
     end
-    if vend > 0.896
-      set live = 0
-    end
-    if r1end < 0.020
-      set live = 0
-    end
-    if r2end < 0.5
-      set live = 0
+    if $wild = 1
+      echo "outside the rails on the $step grid"
     end
   end
+end
+echo "repeated_runs = $repeated"
+
+let vr1 = v(vdd) - v(xdut.xptat.src1)
+let vr2 = v(vdd) - v(xdut.xvtp.g5)
+let vend = v(vref)[length(v(vref)) - 1]
+let r1end = vr1[length(vr1) - 1]
+let r2end = vr2[length(vr2) - 1]
+set live = 1
+if $wild = 1
+  set live = 0
+end
+if vend < 0.704
+  set live = 0
+end
+if vend > 0.896
+  set live = 0
+end
+if r1end < 0.020
+  set live = 0
+end
+if r2end < 0.5
+  set live = 0
 end
 
 if $live = 1

@@ -51,11 +51,30 @@ figure when any point leaves the operating window.
 5. False state in a transient
 =============================
 
-One mismatch sample of the vref bench ended with VREF at 26 kV on the 0.5 us
-time grid and at 0.80 V on a 0.2 us grid, and other samples did the same on
-other grids. Gear integration removed most cases. The vref bench now repeats
-a run that ends outside the window once on the finer grid, and holds the
-repeat to the same window.
+Some mismatch samples of the vref bench ended with VREF near 26 kV, or with a
+dead loop and R1 at hundreds of volts, on the 0.5 us time grid and at 0.80 V
+on a 0.2 us grid. In 300 samples at tt this happened in 10, and 2 of them
+stopped with a timestep too small. Two effects of the kit's models combine.
+During the supply ramp the drains of the long NMOS devices under the NMOS
+cascodes (nd, n4, n7, bias_x, ptat_x, vtp_x and hv_x) float, and the 40/60
+channel charge partition of the g5v0d10v5 model (xpart = 0) lifts them to
+about 3 V above vdd in every run. When these nodes fall back, a Newton step
+can put more than about 75 V (1p41 units) or 120 V (0p69 units) across a
+res_xhigh_po body, where the kit's voltage coefficient makes the body
+resistance negative, and that resistor then drives the run away.
+
+HSPICE compatibility mode is not the cause. The body reads the same
+resistance with and without it, and without it other samples ran away. With
+the voltage coefficient removed, or with xpart = 1, the failing samples ran
+clean on the 0.5 us grid and ended at the values of the 0.2 us repeat.
+Neither model can be changed by the project.
+
+The vref bench repeats a run once on the 0.2 us grid only when VREF, src1 or
+g5 leaves the rails by more than 0.5 V at any time, and holds the repeat to
+the same test and to the operating window. The cascode nodes above are left
+out of the test because the charge partition lifts them in every run. Each
+run is stopped once one of the three nodes passes 6 V or -0.5 V, because two
+of the runaways ended in a timestep too small, which voids the run.
 
 6. psrr passed with a dead VTP loop
 ===================================
