@@ -7,7 +7,7 @@ BENCHES  := vref tc trim line psrr ripple startup idd tc_rtc loop
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON   ?= python3
 
-.PHONY: all check test signoff layout kit headroom nodeset clean
+.PHONY: all check test signoff layout kit crossings headroom nodeset clean
 
 # ------------------------------------------------------------------------------
 # Benches at the typical corner
@@ -55,6 +55,11 @@ signoff:
 kit:
 	@for corner in tt slow_cold fast_hot; do \
 	  signoff sim $(CONFIG) kit --corner $$corner || exit 1; \
+	done
+
+crossings: layout
+	@for corner in ss_rlow_cold ss_rlow_hot ff_rhigh_cold ff_rhigh_hot; do \
+	  signoff sim benches/crossings.toml startup --corner $$corner || exit 1; \
 	done
 
 headroom:

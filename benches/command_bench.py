@@ -20,13 +20,32 @@ set ngbehavior=hsa
 """
 
 
-def fixture(root=ROOT):
-    """Supply, trim pins, load and the reference at code 10000, with nodesets."""
+INNER = re.compile(r"\bxdut\.(x[a-z0-9]+)\.([a-z0-9_]+)", re.IGNORECASE)
+
+
+def is_flat(netlist_text):
+    """True for an extracted netlist, which has no block subcircuits."""
+    return re.search(r"^\.subckt\s+ptat_source\b", netlist_text,
+                     re.IGNORECASE | re.MULTILINE) is None
+
+
+def probes(text, flat):
+    """Inner net names as the netlist has them: xdut.xptat.src1 stays in a
+    schematic and becomes xdut.xptat_src1 in an extracted netlist."""
+    return INNER.sub(r"xdut.\1_\2", text) if flat else text
+
+
+def fixture(root=ROOT, flat=False):
+    """Supply, trim pins, load and the reference at code 10000, with nodesets.
+
+    An extracted netlist defines bravtr itself, so the top wiring of the
+    schematic is left out there."""
+    nodesets = (root / "benches" / "nodeset.spice").read_text()
+    top = "" if flat else f".include {root}/cells/bravtr.spice\n"
     return (".param code = 16\n"
             "vsup    supply 0 dc {vdd}\n"
             f".include {root}/benches/fixture.spice\n"
-            f".include {root}/cells/bravtr.spice\n"
-            f".include {root}/benches/nodeset.spice\n")
+            + top + probes(nodesets, flat))
 
 
 # First lines of a control block. An instance reports the circuit temperature
@@ -60,16 +79,26 @@ def environment():
     return header, netlist, folder
 
 
-def deck_body(deck):
-    """A project deck without its title line, with project includes made absolute."""
+def deck_body(deck, flat=False):
+    """A project deck without its title line, for the netlist in force.
+
+    Project includes are made absolute, the nodesets are inlined, inner net
+    names follow the netlist (see probes), and an extracted netlist, which
+    defines bravtr itself, drops the include of the schematic's top wiring."""
     lines = (ROOT / deck).read_text().splitlines()[1:]
     body = []
     for line in lines:
         match = re.match(r"^\.include\s+(\S+)\s*$", line, re.IGNORECASE)
         if match and not match.group(1).startswith("/"):
-            line = f".include {ROOT / match.group(1)}"
+            name = match.group(1)
+            if name == "cells/bravtr.spice" and flat:
+                continue
+            if name == "benches/nodeset.spice":
+                body.append((ROOT / name).read_text())
+                continue
+            line = f".include {ROOT / name}"
         body.append(line)
-    return "\n".join(body) + "\n"
+    return probes("\n".join(body) + "\n", flat)
 
 
 def run_ngspice(deck_text, folder, name):

@@ -4,16 +4,23 @@ line: VREF against supply, 3.0 to 5.5 V
 * ==============================================================================
 
 .param code = 16
-* The staircase steps the supply by 0.1 V every 200 us for the second
-* solution of each point.
-vsup    supply 0 dc {vdd} pwl (0 3.0 199u 3.0 200u 3.1 399u 3.1 400u 3.2 
-+ 599u 3.2 600u 3.3 799u 3.3 800u 3.4 999u 3.4 1000u 3.5 1199u 3.5 1200u 3.6 
-+ 1399u 3.6 1400u 3.7 1599u 3.7 1600u 3.8 1799u 3.8 1800u 3.9 1999u 3.9 
-+ 2000u 4.0 2199u 4.0 2200u 4.1 2399u 4.1 2400u 4.2 2599u 4.2 2600u 4.3 
-+ 2799u 4.3 2800u 4.4 2999u 4.4 3000u 4.5 3199u 4.5 3200u 4.6 3399u 4.6 
-+ 3400u 4.7 3599u 4.7 3600u 4.8 3799u 4.8 3800u 4.9 3999u 4.9 4000u 5.0 
-+ 4199u 5.0 4200u 5.1 4399u 5.1 4400u 5.2 4599u 5.2 4600u 5.3 4799u 5.3 
-+ 4800u 5.4 4999u 5.4 5000u 5.5 5199u 5.5)
+* With stair = 1 the supply climbs from {vdd} in 0.1 V steps every 200 us,
+* for the second solution of each point; with stair = 0 it stays at {vdd}.
+.param stair = 0
+vsup    base 0 dc {vdd}
+vstair  supply base pwl (0 0 199u 0 200u {0.1*stair} 399u {0.1*stair} 
++ 400u {0.2*stair} 599u {0.2*stair} 600u {0.3*stair} 799u {0.3*stair} 
++ 800u {0.4*stair} 999u {0.4*stair} 1000u {0.5*stair} 1199u {0.5*stair} 
++ 1200u {0.6*stair} 1399u {0.6*stair} 1400u {0.7*stair} 1599u {0.7*stair} 
++ 1600u {0.8*stair} 1799u {0.8*stair} 1800u {0.9*stair} 1999u {0.9*stair} 
++ 2000u {1.0*stair} 2199u {1.0*stair} 2200u {1.1*stair} 2399u {1.1*stair} 
++ 2400u {1.2*stair} 2599u {1.2*stair} 2600u {1.3*stair} 2799u {1.3*stair} 
++ 2800u {1.4*stair} 2999u {1.4*stair} 3000u {1.5*stair} 3199u {1.5*stair} 
++ 3200u {1.6*stair} 3399u {1.6*stair} 3400u {1.7*stair} 3599u {1.7*stair} 
++ 3600u {1.8*stair} 3799u {1.8*stair} 3800u {1.9*stair} 3999u {1.9*stair} 
++ 4000u {2.0*stair} 4199u {2.0*stair} 4200u {2.1*stair} 4399u {2.1*stair} 
++ 4400u {2.2*stair} 4599u {2.2*stair} 4600u {2.3*stair} 4799u {2.3*stair} 
++ 4800u {2.4*stair} 4999u {2.4*stair} 5000u {2.5*stair} 5199u {2.5*stair})
 .include benches/fixture.spice
 .include cells/bravtr.spice
 .include benches/nodeset.spice
@@ -37,6 +44,10 @@ destroy all
 * First solution, each point afresh from the nodesets
 * ------------------------------------------------------------------------------
 * The supply is stepped through the parameter vdd, so the nodesets follow it.
+* The operating point from the nodesets can converge up to 0.35 mV off, on a
+* state that a transient leaves within 200 us, so each point is held for
+* 300 us from its operating point and read at the end.
+option method=gear
 set live = 1
 set vmax = -1
 set vmin = 10
@@ -47,10 +58,11 @@ set solved = ( )
 foreach s 3.0 3.1 3.2 3.3 3.4 3.5 3.6 3.7 3.8 3.9 4.0 4.1 4.2 4.3 4.4 4.5 4.6 4.7 4.8 4.9 5.0 5.1 5.2 5.3 5.4 5.5
   alterparam vdd = $s
   reset
-  op
-  let vr = v(vref)
-  let vr1 = v(vdd) - v(xdut.xptat.src1)
-  let vr2 = v(vdd) - v(xdut.xvtp.g5)
+  tran 1u 300u 0 2u
+  let end = length(v(vref)) - 1
+  let vr = v(vref)[end]
+  let vr1 = v(vdd)[end] - v(xdut.xptat.src1)[end]
+  let vr2 = v(vdd)[end] - v(xdut.xvtp.g5)[end]
   if vr < 0.704
     set live = 0
   end
@@ -93,8 +105,8 @@ end
 * point started from the neighbour's guess was tried first, and converged
 * 0.35 mV off on a state that a transient leaves.
 alterparam vdd = 3.0
+alterparam stair = 1
 reset
-option method=gear
 tran 0.5u 5.2m 0 2u
 let across_r1 = v(vdd) - v(xdut.xptat.src1)
 let across_r2 = v(vdd) - v(xdut.xvtp.g5)

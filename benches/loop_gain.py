@@ -8,8 +8,8 @@ import math
 import sys
 from pathlib import Path
 
-from command_bench import (SEED, BenchError, environment, fail,
-                           figures, fixture, run_ngspice)
+from command_bench import (SEED, BenchError, environment, fail, figures,
+                           fixture, is_flat, probes, run_ngspice)
 from netlist_edit import NetlistError, insert_loop_probe
 
 # Break at the gate of follower M6, which every path of the loop passes,
@@ -25,7 +25,7 @@ CONTROL = """\
 .control
 {seed}set wr_singlescale
 set wr_vecnames
-save vref vdd xdut.xptat.src1 xdut.xvtp.g5 xdut.xvtp.{net} xdut.xvtp.{net}_loop v.xdut.xvtp.vloopprobe#branch
+save vref vdd xdut.xptat.src1 xdut.xvtp.g5 {where}{net} {where}{net}_loop v.{where}vloopprobe#branch
 op
 let vr1 = v(vdd) - v(xdut.xptat.src1)
 let vr2 = v(vdd) - v(xdut.xvtp.g5)
@@ -46,12 +46,12 @@ end
 echo "live = $live"
 
 ac dec 40 10 1g
-wrdata {folder}/voltage.txt v(xdut.xvtp.{net}) v(xdut.xvtp.{net}_loop)
+wrdata {folder}/voltage.txt v({where}{net}) v({where}{net}_loop)
 alterparam probe_v = 0
 alterparam probe_i = 1
 reset
 ac dec 40 10 1g
-wrdata {folder}/current.txt i(v.xdut.xvtp.vloopprobe)
+wrdata {folder}/current.txt i(v.{where}vloopprobe)
 .endc
 .end
 """
@@ -137,13 +137,21 @@ def phase_margin(freq, gains):
 def main():
     try:
         header, netlist, folder = environment()
-        edited = insert_loop_probe(netlist.read_text(), SUBCKT, NET, INSTANCES)
+        text = netlist.read_text()
+        flat = is_flat(text)
+        if flat:
+            # the extracted core is one subcircuit, and M6 is its fingers
+            subckt, net, instances, where = "bravtr", f"xvtp_{NET}", None, "xdut."
+        else:
+            subckt, net, instances, where = SUBCKT, NET, INSTANCES, "xdut.xvtp."
+        edited = insert_loop_probe(text, subckt, net, instances)
         (folder / "cells_probe.spice").write_text(edited)
         root = Path(__file__).resolve().parent.parent
-        deck = (f"loop: {SUBCKT} loop broken at the gate of {', '.join(INSTANCES)}\n"
+        deck = (f"loop: {SUBCKT} loop broken at the gate of M6\n"
                 f".include {header}\n"
                 f".include {folder / 'cells_probe.spice'}\n"
-                + CONTROL.format(fixture=fixture(root), seed=SEED, net=NET, folder=folder))
+                + probes(CONTROL.format(fixture=fixture(root, flat), seed=SEED, net=net,
+                                        where=where, folder=folder), flat))
         found = figures(run_ngspice(deck, folder, "loop"))
         if found.get("live") != 1:
             raise BenchError("a loop is outside its operating window")

@@ -139,15 +139,23 @@ def restore_resistor_tc(text, body_tc1=COMBINED):
 # ------------------------------------------------------------------------------
 # Loop probe
 # ------------------------------------------------------------------------------
+def is_gate_on(tokens, net):
+    """True for a MOS instance line (x name, d g s b, fet model) gated by net."""
+    return (len(tokens) >= 6 and tokens[0].lower().startswith("x")
+            and "fet" in tokens[5].lower() and tokens[2].lower() == net.lower())
+
+
 def insert_loop_probe(text, subckt, net, instances):
     """Move the gate of the named MOS instances in subckt from net to
-    net_loop, and put the probe between them.
+    net_loop, and put the probe between them. With instances None, every MOS
+    of subckt whose gate is on net is moved.
 
     The probe is vloopprobe (plus on the gate side, minus on the driver side)
     and iloopprobe (into the driver side), with AC sizes probe_v and probe_i.
     Returns the edited netlist.
     """
-    wanted = {name.lower() for name in instances}
+    every = instances is None
+    wanted = set() if every else {name.lower() for name in instances}
     moved, inside, seen_subckt = set(), False, False
     out = []
     for line in logical_lines(text):
@@ -161,7 +169,7 @@ def insert_loop_probe(text, subckt, net, instances):
                 out.append(f"vloopprobe {net}_loop {net} dc 0 ac {{probe_v}}")
                 out.append(f"iloopprobe 0 {net} dc 0 ac {{probe_i}}")
             inside = False
-        elif inside and head in wanted:
+        elif inside and (head in wanted or (every and is_gate_on(tokens, net))):
             positional, _ = split_params(tokens)
             if len(positional) < 6:
                 raise NetlistError(f"MOS instance needs 4 pins: {line!r}")
@@ -173,6 +181,8 @@ def insert_loop_probe(text, subckt, net, instances):
         out.append(line)
     if not seen_subckt:
         raise NetlistError(f"no subcircuit {subckt}")
+    if every and not moved:
+        raise NetlistError(f"no MOS in {subckt} has its gate on {net}")
     missing = wanted - moved
     if missing:
         raise NetlistError(f"instances not found in {subckt}: {sorted(missing)}")

@@ -4,7 +4,7 @@
 # ==============================================================================
 
 from command_bench import (BenchError, deck_body, environment, fail, figures,
-                           run_ngspice)
+                           is_flat, run_ngspice)
 from netlist_edit import COMBINED, REFERENCE, NetlistError, restore_resistor_tc
 
 # figure name and the kit statement of the body coefficient that it restores
@@ -16,14 +16,15 @@ def main():
     try:
         header, netlist, folder = environment()
         for figure, library, body_tc1 in LIBRARIES:
-            edited, count = restore_resistor_tc(netlist.read_text(), body_tc1)
+            text = netlist.read_text()
+            edited, count = restore_resistor_tc(text, body_tc1)
             cells = folder / f"cells_rtc_{library}.spice"
             cells.write_text(edited)
             deck = (f"tc_rtc: tc sweep, {count} res_xhigh_po with the {library} "
                     f"library's coefficients\n"
                     f".include {header}\n"
                     f".include {cells}\n"
-                    + deck_body("benches/tc.sp"))
+                    + deck_body("benches/tc.sp", is_flat(text)))
             found = figures(run_ngspice(deck, folder, f"tc_rtc_{library}"))
             if "tc_ppm" not in found:
                 raise BenchError(f"the {library} sweep printed no tc_ppm "

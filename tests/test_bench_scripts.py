@@ -9,6 +9,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
+import command_bench  # noqa: E402
 import headroom  # noqa: E402
 import nodeset  # noqa: E402
 
@@ -49,6 +50,30 @@ class NodesetFit(unittest.TestCase):
         text = ("xdut.vtap = 8.0e-01\nxdut.xsum.xrb1.x0.t1 = 1.0\n"
                 "vsup#branch = -7e-06\nxdut.xvtp.g5 = 2.7\n")
         self.assertEqual(nodeset.parse(text), {"xdut.vtap": 0.8, "xdut.xvtp.g5": 2.7})
+
+
+class NetNames(unittest.TestCase):
+    def test_schematic_and_extracted(self):
+        schematic = (CASES / "follower_loop.spice").read_text()
+        extracted = (CASES / "flat_follower.spice").read_text()
+        self.assertTrue(command_bench.is_flat(extracted))
+        self.assertFalse(command_bench.is_flat(
+            ".subckt ptat_source vdd vss ptat_gate ptat_cas\n.ends\n" + schematic))
+
+    def test_inner_names_follow_the_netlist(self):
+        line = "let vr1 = v(vdd) - v(xdut.xptat.src1) + v(xdut.ptat_gate)"
+        self.assertEqual(command_bench.probes(line, True),
+                         "let vr1 = v(vdd) - v(xdut.xptat_src1) + v(xdut.ptat_gate)")
+        self.assertEqual(command_bench.probes(line, False), line)
+
+    def test_deck_body_drops_the_top_wiring_when_flat(self):
+        flat = command_bench.deck_body("benches/tc.sp", True)
+        self.assertNotIn("cells/bravtr.spice", flat)
+        self.assertIn("xdut.xptat_src1", flat)
+        self.assertNotIn("xdut.xptat.src1", flat)
+        plain = command_bench.deck_body("benches/tc.sp", False)
+        self.assertIn("cells/bravtr.spice", plain)
+        self.assertIn(".nodeset", plain)
 
 
 if __name__ == "__main__":

@@ -105,6 +105,21 @@ class LoopProbe(unittest.TestCase):
         with self.assertRaises(NetlistError):
             insert_loop_probe(text, "ptat_source", "d5", ["xm6"])
 
+    def test_every_finger_on_the_net_moved(self):
+        text = (CASES / "flat_follower.spice").read_text()
+        edited = insert_loop_probe(text, "bravtr", "xvtp_d5", None)
+        self.assertIn("X1 vtp_gate xvtp_d5_loop xvtp_g5", edited)
+        self.assertIn("X2 xvtp_g5 xvtp_d5_loop vtp_gate", edited)
+        # the drive side and the capacitor stay on the net
+        self.assertIn("X0 xvtp_d5 xvtp_g5 vdd vdd", edited)
+        self.assertIn("X3 xvtp_d5 vdd sky130_fd_pr__cap_mim_m3_1", edited)
+        self.assertIn("vloopprobe xvtp_d5_loop xvtp_d5 dc 0", edited)
+
+    def test_no_gate_on_the_net_fails(self):
+        text = (CASES / "flat_follower.spice").read_text()
+        with self.assertRaises(NetlistError):
+            insert_loop_probe(text, "bravtr", "xvtp_n7", None)
+
 
 if __name__ == "__main__":
     unittest.main()
