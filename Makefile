@@ -7,7 +7,7 @@ BENCHES  := vref tc trim line psrr ripple startup idd tc_rtc loop
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON   ?= python3
 
-.PHONY: all check test signoff layout kit crossings headroom nodeset clean
+.PHONY: all check test signoff layout kit crossings headroom isub nodeset clean
 
 # ------------------------------------------------------------------------------
 # Benches at the typical corner
@@ -64,6 +64,12 @@ crossings: layout
 
 headroom:
 	signoff sim $(CONFIG) headroom --corner slow_cold --schematic
+
+# substrate current of the output cascodes at the top of the supply range
+isub:
+	@for corner in tt slow_cold fast_hot; do \
+	  signoff sim $(CONFIG) headroom --corner $$corner --schematic --at vdd=5.5 || exit 1; \
+	done
 
 # rerun after any change to the cells
 nodeset:

@@ -16,7 +16,7 @@ MOS = re.compile(r"^(x\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+"
 
 # Switches, logic and start-up devices are on or off by design, and diodes
 # are saturated by construction.
-SKIPPED = re.compile(r"^x(s\d|i\d|ms$|mn$|mi\d)", re.IGNORECASE)
+SKIPPED = re.compile(r"^x(s\d|i\d|b\d|ms$|mn$|mi\d)", re.IGNORECASE)
 VALUE = re.compile(r"^@m\.(\S+)\.msky130_fd_pr__[np]fet_g5v0d10v5\[(\w+)\]\s*=\s*(\S+)")
 
 WINDOW = re.compile(r"^(vop|vr1|vr2)\s*=\s*(\S+)")
@@ -64,7 +64,9 @@ def main():
         if not mos:
             raise BenchError("no MOS found in the netlist")
         prints = "\n".join(
-            f"print @m.{path}.msky130_fd_pr__{kind}fet_g5v0d10v5[vds] "
+            f"print @m.{path}.msky130_fd_pr__{kind}fet_g5v0d10v5[isub] "
+            f"@m.{path}.msky130_fd_pr__{kind}fet_g5v0d10v5[id] "
+            f"@m.{path}.msky130_fd_pr__{kind}fet_g5v0d10v5[vds] "
             f"@m.{path}.msky130_fd_pr__{kind}fet_g5v0d10v5[vdsat]" for path, kind in mos)
         deck = (f"headroom: VDS less VDSAT at the operating point\n"
                 f".include {header}\n.include {netlist}\n"
@@ -101,6 +103,14 @@ def main():
     for margin, path, vds, vdsat in rows:
         print(f"# {path:28s} vds {vds:7.3f}  vdsat {vdsat:6.3f}  margin {margin:7.3f} V")
     print(f"headroom_min_v = {rows[0][0]:.4f}")
+
+    # substrate current of the output cascodes, which leaves into R3
+    output = values.get("xdut.xsum.xm12b", {})
+    cascodes = [values.get(f"xdut.xsum.{name}", {}) for name in ("xm12b", "xm12c")]
+    if not output.get("id") or any("isub" not in entry for entry in cascodes):
+        fail("no substrate current printed for the output cascodes")
+    share = sum(abs(entry["isub"]) for entry in cascodes) / abs(output["id"]) * 100
+    print(f"isub_output_pct = {share:.3e}")
 
 
 if __name__ == "__main__":

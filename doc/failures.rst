@@ -131,3 +131,56 @@ The headroom bench printed its figure without checking the operating point,
 so a dead reference could have given a margin. It now fails unless VREF is
 0.704 to 0.896 V, R1 carries at least 20 mV and R2 at least 0.5 V. The
 startup bench checked only VREF at 600 us, and now checks R1 and R2 there too.
+
+12. Output cascode substrate current into R3
+============================================
+
+With one high-voltage PMOS cascode XM12b (W 32 um, L 8 um) between M12a and
+the ladder, it took about 4 V at 5.5 V, and its substrate current, which
+leaves by its drain into R3, was 1.03 nA at tt, 27 C and 1.45 nA at ss,
+-40 C, 0.11 to 0.18 % of the output current, against 0.05 % in the plan.
+L = 16 um halved it, so a single device would have needed L near 30 um.
+XM12c was added in series, on its own well, with its gate at 0.3 vdd from a
+10 x 1.1 Mohm divider, so that the two cascodes share the drop, about 2 V
+each at 5.5 V. The substrate current then fell to about 1e-8 of the output
+current at ss, -40 C (operating points at 5.5 V, code 11111, schematic), and
+XM12b keeps 0.35 V at 3.0 V, slow_cold.
+
+13. Trim steps uneven again, and gmin stepping in the trim bench
+================================================================
+
+With the switch gates on buffers, the largest step read 0.88 % and the
+smallest 0.69 % at tt, because the buffer outputs trim0_buf to trim4_buf had
+fitted nodesets of code 10000, which biased the other codes as in note 7.
+Left out of the nodesets, every new code started with all switches off, fell
+into gmin stepping, and the res_xhigh_po model reported an out-of-range
+value, which voids the run. The buffer outputs now get nodesets at their
+exact logic levels, written from the parameter code, and the trim bench sets
+the code by parameter and reset. The steps read 0.7843 to 0.7848 % at tt.
+
+14. Operating points that a transient leaves
+============================================
+
+The line bench was to solve each supply point twice. A DC sweep from point to
+point gave steps of up to 0.5 mV at 20 mV spacing, and with 0.1 V steps fell
+into gmin stepping at most points. An operating point started from the
+neighbouring point's nodesets converged 0.35 mV above the one started from the
+point's own nodesets, with no gmin stepping and at any tolerance, and a
+transient started from it returned to the lower value within 200 us. At
+slow_cold, -40 C, the point's own nodesets gave the state 0.27 mV off. The
+line bench now holds each point for 300 us from its operating point and reads
+it at the end, and compares it with a transient that climbs the supply in
+0.1 V steps from 3.0 V. Both agree within 50 uV at every corner. The tc and
+trim benches still read operating points; 0.27 mV over 165 C is about
+2 ppm/C, and a common offset does not change the trim steps.
+
+15. psrr started from the running state, and stopped on the extracted core
+==========================================================================
+
+On the extracted core the psrr ramp stopped at 1 ns with a timestep too
+small. Two causes were found. The bench set reltol to 1e-5 before the ramp,
+and the ramp ran with uic, under which the nodesets set the loop nodes to
+their running values at t = 0, so the ramp never started from the dead state
+that note 6 meant to test. The tight tolerance is now set only for the
+operating point and the sweep, and the ramp starts from an operating point
+with the supply's DC value at 0 V.
