@@ -1,8 +1,9 @@
 * ==============================================================================
 * fixture.spice    Bravtr test fixture, supply, trim pins and load
 * ==============================================================================
-* The deck that includes this file defines the supply source (vsup, from node
-* supply to 0) and the parameter code (0 to 31, 16 is untrimmed).
+* The deck that includes this file defines the supply from node supply to 0
+* (vsup, with a staircase source in series in the line bench) and the
+* parameter code (0 to 31, 16 is untrimmed).
 
 * ------------------------------------------------------------------------------
 * Supply through 1 ohm

@@ -10,16 +10,17 @@ vsup    supply 0 pwl (0 0 10u {vdd})
 
 .control
 set num_threads=1
-save vref vdd xdut.xptat.src1 xdut.xvtp.g5 vsup#branch
+save vref vdd xdut.xptat.src1 xdut.xvtp.g5 vsup#branch xdut.vtap xdut.xsum.tap31
 option method=gear
 
 * ------------------------------------------------------------------------------
 * Start-up, within the physical range
 * ------------------------------------------------------------------------------
-* A run in which VREF, src1 or g5 leaves the rails by more than 0.5 V has hit
-* the runaway of the kit's res_xhigh_po model (doc/failures.rst, section 5),
-* and is repeated once on a finer grid, held to the same test. A run is
-* stopped once one of these nodes passes 6 V or -0.5 V.
+* A run in which VREF, src1, g5, the tap or the ladder top leaves the rails by
+* more than 0.5 V has hit the runaway of the kit's res_xhigh_po model
+* (doc/failures.rst, section 5), and is repeated once on a finer grid, held to
+* the same test. A run is stopped once one of these nodes passes 6 V or
+* -0.5 V.
 set wild = 1
 set repeated = -1
 foreach step 0.25u 0.1u
@@ -27,14 +28,14 @@ foreach step 0.25u 0.1u
     let count = $repeated + 1
     set repeated = "$&count"
     delete all
-    foreach node vref xdut.xptat.src1 xdut.xvtp.g5
+    foreach node vref xdut.xptat.src1 xdut.xvtp.g5 xdut.vtap xdut.xsum.tap31
       stop when v($node) > 6
       stop when v($node) < -0.5
     end
     tran 0.1u 300u 0 $step uic
     let top = v(vdd) + 0.5
     set wild = 0
-    foreach node vref xdut.xptat.src1 xdut.xvtp.g5
+    foreach node vref xdut.xptat.src1 xdut.xvtp.g5 xdut.vtap xdut.xsum.tap31
       if maximum(v($node) - top) > 0
         set wild = 1
       end

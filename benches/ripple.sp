@@ -11,16 +11,17 @@ vsine   supply ramp sin (0 0.1 1meg 100u)
 
 .control
 set num_threads=1
-save vref vdd xdut.xptat.src1 xdut.xvtp.g5
+save vref vdd xdut.xptat.src1 xdut.xvtp.g5 xdut.vtap xdut.xsum.tap31
 option method=gear
 
 * ------------------------------------------------------------------------------
 * Start-up and sine, within the physical range
 * ------------------------------------------------------------------------------
-* A run in which VREF, src1 or g5 leaves the rails by more than 0.5 V has hit
-* the runaway of the kit's res_xhigh_po model (doc/failures.rst, section 5),
-* and is repeated once on a finer grid, held to the same test. A run is
-* stopped once one of these nodes passes 6 V or -0.5 V.
+* A run in which VREF, src1, g5, the tap or the ladder top leaves the rails by
+* more than 0.5 V has hit the runaway of the kit's res_xhigh_po model
+* (doc/failures.rst, section 5), and is repeated once on a finer grid, held to
+* the same test. A run is stopped once one of these nodes passes 6 V or
+* -0.5 V.
 set wild = 1
 set repeated = -1
 foreach step 25n 10n
@@ -28,14 +29,14 @@ foreach step 25n 10n
     let count = $repeated + 1
     set repeated = "$&count"
     delete all
-    foreach node vref xdut.xptat.src1 xdut.xvtp.g5
+    foreach node vref xdut.xptat.src1 xdut.xvtp.g5 xdut.vtap xdut.xsum.tap31
       stop when v($node) > 6
       stop when v($node) < -0.5
     end
-    tran 5n 140u 0 $step
+    tran 5n 140u 0 $step uic
     let top = v(vdd) + 0.5
     set wild = 0
-    foreach node vref xdut.xptat.src1 xdut.xvtp.g5
+    foreach node vref xdut.xptat.src1 xdut.xvtp.g5 xdut.vtap xdut.xsum.tap31
       if maximum(v($node) - top) > 0
         set wild = 1
       end

@@ -10,19 +10,21 @@ vsup    supply 0 pwl (0 0 10u {vdd})
 
 .control
 set num_threads=1
-save vref vdd xdut.xptat.src1 xdut.xvtp.g5
+save vref vdd xdut.xptat.src1 xdut.xvtp.g5 xdut.vtap xdut.xsum.tap31
 option method=gear
 * ------------------------------------------------------------------------------
 * Start-up, physical range, then the operating window at the end of the run
 * ------------------------------------------------------------------------------
 * The kit's res_xhigh_po body turns to a negative resistance beyond about 75 V
 * (1p41 units) to 120 V (0p69 units), and a step that lands there runs away
-* with hundreds of volts and VREF in kV. A run in which VREF, src1 or g5 leaves
-* the rails by more than 0.5 V is therefore repeated once on a 0.2 us grid.
-* The repeat is held to the same range and window, so a dead reference still
-* prints no figure. A run is stopped once one of these nodes passes 6 V or
-* -0.5 V, because a runaway left to itself can end in a timestep too small,
-* which voids the run.
+* with hundreds of volts and VREF in kV. A run in which VREF, src1, g5, the
+* tap or the ladder top leaves the rails by more than 0.5 V is therefore
+* repeated once on a 0.2 us grid. The repeat is held to the same range and
+* window, so a dead reference still prints no figure. A run is stopped once
+* one of these nodes passes 6 V or -0.5 V, because a runaway left to itself
+* can end in a timestep too small, which voids the run. The run starts with
+* every node at 0 V (uic). An operating point at 0 V supply, solved by the
+* analysis without it, strayed in some mismatch samples.
 set wild = 1
 set repeated = -1
 foreach step 0.5u 0.2u
@@ -30,14 +32,14 @@ foreach step 0.5u 0.2u
     let count = $repeated + 1
     set repeated = "$&count"
     delete all
-    foreach node vref xdut.xptat.src1 xdut.xvtp.g5
+    foreach node vref xdut.xptat.src1 xdut.xvtp.g5 xdut.vtap xdut.xsum.tap31
       stop when v($node) > 6
       stop when v($node) < -0.5
     end
-    tran 0.1u 300u 0 $step
+    tran 0.1u 300u 0 $step uic
     let top = v(vdd) + 0.5
     set wild = 0
-    foreach node vref xdut.xptat.src1 xdut.xvtp.g5
+    foreach node vref xdut.xptat.src1 xdut.xvtp.g5 xdut.vtap xdut.xsum.tap31
       if maximum(v($node) - top) > 0
         set wild = 1
       end

@@ -27,9 +27,10 @@ command is named.
      - M5 and M6 in own wells on their sources and wide; the NMOS mirror
        under M5 at about 0.1 V overdrive.
      - line_reg met at every corner and at -40, 27 and 125 C. Headroom run
-       (``make headroom``, slow_cold, 3.0 V): every analog MOS is at least
-       0.098 V above its saturation voltage (the PTAT units M1), and M7 has
-       0.124 V.
+       (``make headroom``, slow_cold, 3.0 V, schematic): every analog MOS is
+       at least 0.090 V above its saturation voltage (M11a and M12a, after
+       the cascodes of R11; 0.098 V for the PTAT units M1), 10 mV short of
+       the 0.1 V design target.
    * - R2
      - The filter ignored the tap's own resistance, so the settling at
        slow_cold would miss 300 us.
@@ -84,13 +85,16 @@ command is named.
      - high
      - M5 wide; tc_rtc repeats the tc sweep with the kit's stated
        coefficients restored.
-     - tc_typ_rtc met with little margin (144 ppm/C against 150 ppm/C).
+     - tc_typ_rtc met: 62.8 ppm/C on the extracted core after R9 (it was
+       144.7 ppm/C on the first cut).
    * - R8
      - 0.1 pF from vdd to vref caps the 10 MHz rejection near 48 dB.
      - medium
      - At most 0.03 pF from vdd to vref; vref shielded in the layout.
-     - psrr_10m (stretch) met on the schematic. The extracted core does not
-       exist yet, so the coupling itself is not checked.
+     - The netlist extracted by signoff (capacitance only) holds no
+       capacitance from vdd to vref; the largest coupling to vref from a
+       pin is 0.06 fF, from trim0. psrr_10m (stretch) on the extracted core:
+       89.2 dB worst (fast_hot).
 
 2. Cases from the second review
 ===============================
@@ -127,3 +131,127 @@ were checked on the schematic.
      - Met in CI: trim_cover_low 1.031 and trim_cover_high 0.944, from
        trim_top 1.098 (fast_hot), trim_bottom 0.889 (slow_cold) and a sigma
        of 1.52 %.
+
+3. Review of the first transistor cut and of its repairs
+=========================================================
+
+The landed first cut was measured at review, and five findings (R9 to R13)
+were repaired on the schematic before the core was drawn. A second reading
+of the repairs added R14 to R18. Results are from the extracted core in the
+CI run of ``signoff run signoff/bravtr.toml`` unless another command is
+named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 8 26 36
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, result now
+   * - R9
+     - The temperature coefficient was centred on ngspice's resistor, which
+       has no temperature coefficient: 30.9 ppm/C plain, but 144.7 ppm/C
+       with the kit's combined-library coefficient restored.
+     - high
+     - R1 and R2 are chains of one res_xhigh_po_1p41 unit (l 10.8 um), and
+       R2 went from 78 to 72 units, which raises the PTAT share. R3 was
+       scaled by 0.957 to bring VREF back to 0.80 V. tc_rtc prints both
+       library figures.
+     - tc_typ 100.6, tc_typ_rtc 62.8, tc_typ_rtc_ref 38.2 ppm/C at tt
+       (targets 125, 75 and 75); tc_corners_rtc 73.0 ppm/C worst. R2 at
+       74 and 70 units was tried on the schematic: 68.3 / 86.3 / 35.3 and
+       no plain figure / 41.1 / 55.5 ppm/C. The stretch row tc_typ_stretch
+       reads the plain figure and misses by 0.6 ppm/C.
+   * - R10
+     - The switch gates sat on vdd and on the trim pins and coupled the
+       supply ripple into the tap: 41.2 dB worst near 400 kHz.
+     - high
+     - Both polarities of each bit come from two inverters on a quiet
+       level, vdd through 4.4 Mohm with 3.6 pF (16 us).
+     - psrr_band met at every corner and at codes 00000, 10000 and 11111:
+       41.0 dB worst (slow_cold, code 11111), 1.0 dB from the limit.
+       psrr_1m 46.3 dB and psrr_10m 89.2 dB worst.
+   * - R11
+     - The output cascode M12a took 4.1 to 4.3 V at 5.5 V, and its
+       substrate current bent VREF above 4.5 V.
+     - medium
+     - M11b and M12b (L 8 um) on pcas2, 0.3 V below pcas through XRC, so
+       that M11a and M12a see the same voltage, and XM12c (L 8 um, own
+       well) on a 0.3 vdd divider, so that no cascode takes more than
+       about 2 V (doc/failures.rst, note 12).
+     - line_local met at every corner and temperature: 0.38 %/V worst
+       (fast_hot, 125 C). Substrate current of XM12b and XM12c into R3 at
+       5.5 V (``make isub``, schematic): 4.2e-6 % (tt), 8.6e-6 %
+       (slow_cold), 8.3e-7 % (fast_hot) of the output current.
+   * - R12
+     - The vref bench repeated a non-physical run on a finer grid, and 3 of
+       300 mismatch samples stopped with a timestep too small.
+     - medium
+     - The cause lies in the kit's models (doc/failures.rst, note 5): the
+       g5v0d10v5 charge partition lifts the NMOS cascode drains above vdd on
+       the ramp, and the res_xhigh_po voltage coefficient turns a body
+       negative beyond about 75 V. Neither can be changed by the project.
+       Every transient bench (vref, startup, idd, ripple, psrr) repeats a
+       run only when VREF, src1, g5, the tap or the ladder top leaves the
+       rails by more than 0.5 V,
+       stops such a run early, and prints repeated_runs. signoff/pending
+       carries the row transient_runaway.
+     - ``signoff sim -j 7 signoff/bravtr.toml vref --corner tt --samples
+       300`` on the extracted core: every sample printed a figure, none
+       failed, 7 were repeated after the physical-range test (samples 2,
+       52, 109, 199, 212, 256 and 262), and sigma over mean is 1.30 %.
+       Before the tap and the ladder top joined the test, sample 256
+       stopped with a timestep too small (doc/failures.rst, note 5); before
+       the runs started from uic, 4 samples printed a model error (note 16).
+   * - R13
+     - Start-up had not been run at the crossings of process and resistor.
+     - medium
+     - Run on the extracted core with ``make crossings``
+       (benches/crossings.toml).
+     - Both loops start and VREF settles at every crossing, 3.0 and 5.5 V:
+       settle 104 to 112 us at ss with low resistors, 164 to 176 us at ff
+       with high resistors; at least 84.5 mV across R1 and 0.616 V across
+       R2 at 300 us. Two of the eight runs were repeated after the
+       physical-range test.
+   * - R14
+     - No coefficient at all is not an end of the kit's bracket.
+     - medium
+     - Centred between the two library statements (R9).
+     - See R9.
+   * - R15
+     - Half the switch gates still sat on the pins.
+     - high
+     - Every switch gate is a buffer output (trimK_buf or trimK_bar).
+     - psrr_band at three codes, see R10.
+   * - R16
+     - A 2.5 V gate level leaves little overdrive at slow_cold.
+     - high
+     - The quiet level is vdd in DC (the gates draw no current): 0.17 mV
+       below vdd at tt from the buffers' leakage.
+     - trim_step and trim_monotonic met at every corner (0.784 to 0.786 %);
+       startup_settle 177.5 us worst (slow_cold).
+   * - R17
+     - The new high-voltage cascode's own substrate current reaches R3.
+     - medium
+     - Two stacked cascodes of L 8 um (R11).
+     - See R11.
+   * - R18
+     - One mis-solved point can fail or pass the local line slope.
+     - medium
+     - Each supply point is read twice: held 300 us from its operating
+       point, and carried by a transient that climbs the supply in 0.1 V
+       steps. No figure where the two differ by more than 50 uV. Operating
+       points alone were found 0.27 to 0.35 mV off (doc/failures.rst,
+       note 14).
+     - line_reg and line_local printed at every corner and temperature.
+
+4. The drawn core
+=================
+
+The core is drawn by ``layout/bravtr.tcl`` from three pieces, extracted with
+capacitance and simulated by every bench of signoff/bravtr.toml. In the CI
+run signoff/bravtr_core.toml passed DRC (KLayout deck and Magic's full rules),
+LVS, the row vref_core at tt, slow_cold and fast_hot, and its layout fault
+(the drain strap of XM7_2 left out, caught by lvs).

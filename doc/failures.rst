@@ -69,12 +69,16 @@ the voltage coefficient removed, or with xpart = 1, the failing samples ran
 clean on the 0.5 us grid and ended at the values of the 0.2 us repeat.
 Neither model can be changed by the project.
 
-The vref bench repeats a run once on the 0.2 us grid only when VREF, src1 or
-g5 leaves the rails by more than 0.5 V at any time, and holds the repeat to
-the same test and to the operating window. The cascode nodes above are left
-out of the test because the charge partition lifts them in every run. Each
-run is stopped once one of the three nodes passes 6 V or -0.5 V, because two
-of the runaways ended in a timestep too small, which voids the run.
+Every transient bench (vref, startup, idd, ripple and psrr) repeats a run
+once on a finer grid only when VREF, src1, g5, the tap or the ladder top
+leaves the rails by more than 0.5 V at any time, holds the repeat to the
+same test and to the operating window, and prints how many runs it
+repeated. The cascode nodes above are left out of the test because the
+charge partition lifts them in every run. Each run is stopped once one of
+the tested nodes passes 6 V or -0.5 V, because runaways left to themselves
+ended in a timestep too small, which voids the run. The tap and the ladder
+top joined the test after a mismatch sample of the extracted core stopped
+with the taps at -1.6 V while VREF was still inside the rails.
 
 6. psrr passed with a dead VTP loop
 ===================================
@@ -184,3 +188,14 @@ their running values at t = 0, so the ramp never started from the dead state
 that note 6 meant to test. The tight tolerance is now set only for the
 operating point and the sweep, and the ramp starts from an operating point
 with the supply's DC value at 0 V.
+
+16. Operating point at 0 V supply in the vref bench
+===================================================
+
+In a 300-sample run of the vref bench on the extracted core at tt, the
+transient's own operating point at t = 0, with the supply at 0 V, printed an
+out-of-range error of the res_xhigh_po model in 4 samples, which voids the
+run, and in one of them (sample 32) it settled in a state from which VREF
+ended at 0.118 V with both loops running. The vref and ripple benches now
+start their runs with every node at 0 V (uic), as startup and idd do; sample
+32 then reads 0.811 V with no error.
