@@ -101,7 +101,13 @@ if $live = 1
 else
   echo "no figure: VREF $&vfinal V, R1 $&r1final V, R2 $&r2final V at 600 us"
 end
-echo "ptat_mv = $&ptat"
-echo "vtp_v = $&r2mid"
+* The loop figures are printed for a dead reference too, where they fail
+* their rows, but never from a run that left the physical range.
+if $wild = 0
+  echo "ptat_mv = $&ptat"
+  echo "vtp_v = $&r2mid"
+else
+  echo "no figure: a node left the rails in both runs"
+end
 .endc
 .end

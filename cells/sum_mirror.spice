@@ -62,7 +62,7 @@ XRD10  hvc_9     vss       vss sky130_fd_pr__res_xhigh_po_0p35 l=150
 XM13   bias_x    ptat_gate vss       vss sky130_fd_pr__nfet_g5v0d10v5 w=9  l=20 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ 1.5 PTAT units, about 0.75 uA
 XM13a  pcas2     ptat_cas  bias_x    vss sky130_fd_pr__nfet_g5v0d10v5 w=9  l=2  nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ 1.5 cascode units
 XM14   pcas      pcas      vdd       vdd sky130_fd_pr__pfet_g5v0d10v5 w=2  l=20 nf=1 ad=0.58 as=0.58 pd=4.58  ps=4.58  $ weak diode, about 0.4 V VSD on M11
-XRC    pcas      pcas2     vss sky130_fd_pr__res_xhigh_po_0p35 l=60  $ about 0.4 Mohm, 0.3 V VSD on M11a
+XRC    pcas      pcas2     vss sky130_fd_pr__res_xhigh_po_0p35 l=60  $ about 0.4 Mohm, leaves M11a and M12a near 0.2 V VSD
 
 * ------------------------------------------------------------------------------
 * Quiet gate level
@@ -81,7 +81,8 @@ XCQ2   quiet     vss           sky130_fd_pr__cap_mim_m3_1   w=30 l=30
 * Trim bit buffers
 * ------------------------------------------------------------------------------
 * Both polarities of each bit come from inverters on quiet, so no switch gate
-* sits on a pin. The PMOS bodies share one n-well on quiet.
+* sits on a pin. The PMOS bodies share one n-well on quiet. Minimum-size
+* logic, since the gates they drive carry no DC current.
 XI4p   trim4_bar trim4     quiet     quiet sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XI4n   trim4_bar trim4     vss       vss   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XB4p   trim4_buf trim4_bar quiet     quiet sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

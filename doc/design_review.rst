@@ -8,8 +8,10 @@ Bravtr design review table
 The plan was reviewed before any circuit existed. Each finding is listed
 with the case that failed on paper, its severity, the fix built into the
 first transistor cut, and the test or run that covers it. Results are from
-the schematic, from ``signoff run signoff/bravtr.toml`` in CI unless another
-command is named.
+the schematic of the first cut, from ``signoff run signoff/bravtr.toml`` in
+CI unless another command is named, except where a row names the extracted
+core. The locked rows that these findings name are met on the extracted core
+in the results table of the README.
 
 .. list-table::
    :header-rows: 1

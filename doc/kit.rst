@@ -52,7 +52,12 @@ coefficient of the schematic.
 With the PTAT share near 0.5, the two currents into R3 must be about equal.
 The weights are set by whole mirror units, a = 1/2 (M9 is one of the two
 units of M3 and M4) and b = 2/3 (M10 is two of the three units of M7 and
-M8). The ratio of the two currents was then trimmed by the length of the R1
-units (10.8 um, seven units of res_xhigh_po_1p41) on the whole reference at
-tt, 3.6 V, which gave the temperature coefficient of the results table in
-the README. R3 was last scaled so that code 10000 gives 0.800 V at tt.
+M8). The ratio of the two currents was first trimmed by the length of the R1
+units. R1 and R2 are now chains of one unit (res_xhigh_po_1p41, l 10.8 um),
+seven for R1 and 72 for R2 (about 1.15 Mohm), and the ratio was centred
+between the kit's two statements of the resistor coefficient by R2's unit
+count on the whole reference at tt, 3.6 V (doc/design_review.rst, R9). R3
+was last scaled so that code 10000 gives 0.800 V at tt.
+
+The figures of section 2 were taken with R2 at 1.25 Mohm, the value of the
+first cut. The kit bench has not been rerun at 1.15 Mohm.
