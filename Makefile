@@ -39,7 +39,7 @@ layout: | build
 # ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
-check: test layout signoff
+check: test model layout signoff
 	@echo "---- signoff/pending ----"
 	@cat signoff/pending
 
@@ -48,6 +48,54 @@ test:
 
 signoff:
 	@set -e; for config in $(CONFIGS); do signoff run $$config; done
+
+# ------------------------------------------------------------------------------
+# Datasheet plots
+# ------------------------------------------------------------------------------
+# Drawn from the last full sign-off run of $(CONFIG), which make check leaves.
+SIGNED := build/signoff/bravtr
+
+.PHONY: datasheet
+datasheet:
+	@test -s $(SIGNED)/report.json -a -s $(SIGNED)/spec/values.csv || \
+	  { echo "datasheet: no complete sign-off run in $(SIGNED), run make check first" >&2; exit 1; }
+	$(PYTHON) doc/datasheet_plots.py $(SIGNED)/spec
+
+# ------------------------------------------------------------------------------
+# Behavioural model
+# ------------------------------------------------------------------------------
+MODEL_PARAMS := tests/cases/model_params.txt
+
+.PHONY: model
+
+# The testbench must pass on the hand-written parameters, and the sweep must
+# stop on a garbled line, a missing name and a file that does not exist.
+model:
+	@mkdir -p build/model
+	@iverilog -g2012 -o build/model/bench model/bravtr_model.sv model/bravtr_model_tb.sv
+	@iverilog -g2012 -o build/model/sweep model/bravtr_model.sv model/bravtr_sweep.sv
+	@echo "model bench, $(MODEL_PARAMS):"
+	@vvp -n build/model/bench +params=$(MODEL_PARAMS) > build/model/bench.log 2>&1 || \
+	  { cat build/model/bench.log; exit 1; }
+	@grep -E "^(check|model bench)" build/model/bench.log
+	@grep -q "^model bench: PASS" build/model/bench.log
+	@vvp -n build/model/sweep +params=$(MODEL_PARAMS) +out=build/model/sweep.csv \
+	  > build/model/sweep.log 2>&1 || { cat build/model/sweep.log; exit 1; }
+	@echo "model sweep, $(MODEL_PARAMS): $$(( $$(wc -l < build/model/sweep.csv) - 1 )) points"
+	@for bad in garbled missing absent; do \
+	  case $$bad in \
+	    garbled) what="garbled line";; \
+	    missing) what="missing name";; \
+	    absent)  what="missing file";; \
+	  esac; \
+	  file=tests/cases/model_params_$$bad.txt; \
+	  log=build/model/$$bad.log; \
+	  if vvp -n build/model/sweep +params=$$file +out=build/model/$$bad.csv > $$log 2>&1; then \
+	    echo "model sweep, $$what: ran to the end, must stop"; exit 1; \
+	  fi; \
+	  grep -q "^FATAL: .*$$file" $$log || { cat $$log; exit 1; }; \
+	  echo "model sweep, $$what: stopped, $$(grep -m1 '^FATAL' $$log | cut -d' ' -f4-)"; \
+	done
 
 # ------------------------------------------------------------------------------
 # Records outside CI
