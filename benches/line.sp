@@ -55,6 +55,8 @@ set v36 = 1
 set previous = 0
 set slopemax = 0
 set solved = ( )
+* curve file
+echo "# supply_v vref_v" > line_curve.txt
 foreach s 3.0 3.1 3.2 3.3 3.4 3.5 3.6 3.7 3.8 3.9 4.0 4.1 4.2 4.3 4.4 4.5 4.6 4.7 4.8 4.9 5.0 5.1 5.2 5.3 5.4 5.5
   alterparam vdd = $s
   reset
@@ -63,6 +65,8 @@ foreach s 3.0 3.1 3.2 3.3 3.4 3.5 3.6 3.7 3.8 3.9 4.0 4.1 4.2 4.3 4.4 4.5 4.6 4.
   let vr = v(vref)[end]
   let vr1 = v(vdd)[end] - v(xdut.xptat.src1)[end]
   let vr2 = v(vdd)[end] - v(xdut.xvtp.g5)[end]
+  * curve point
+  echo "$s $&vr" >> line_curve.txt
   if vr < 0.704
     set live = 0
   end

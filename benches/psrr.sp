@@ -114,6 +114,9 @@ ac dec 20 1 100meg
 let gain = v(vref) / v(vdd)
 let rej = -db(gain)
 
+* curve file
+wrdata psrr_curve.txt rej
+
 * 20 points a decade from 1 Hz put 1 MHz at point 120 and 10 MHz at 140
 let f = frequency
 let rej1 = rej[120]

@@ -109,5 +109,20 @@ if $wild = 0
 else
   echo "no figure: a node left the rails in both runs"
 end
+
+* ------------------------------------------------------------------------------
+* Curve of the last run, at most 2000 points
+* ------------------------------------------------------------------------------
+let curve_rows = length(time)
+let curve_step = ceil(curve_rows / 2000)
+let point = 0
+echo "# time_s vdd_v vref_v" > startup_curve.txt
+while point < curve_rows
+  let at_time = time[point]
+  let at_vdd = v(vdd)[point]
+  let at_vref = v(vref)[point]
+  echo "$&at_time $&at_vdd $&at_vref" >> startup_curve.txt
+  let point = point + curve_step
+end
 .endc
 .end

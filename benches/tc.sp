@@ -18,6 +18,9 @@ set live   = 1
 set tcmain = 0
 set tcends = 0
 
+* curve file, code 10000
+echo "# temp_c vref_v" > tc_curve.txt
+
 * ------------------------------------------------------------------------------
 * One operating point per temperature and code
 * ------------------------------------------------------------------------------
@@ -40,6 +43,10 @@ foreach c 16 0 31
     let vr = v(vref)
     let vr1 = v(vdd) - v(xdut.xptat.src1)
     let vr2 = v(vdd) - v(xdut.xvtp.g5)
+    * curve point
+    if $c = 16
+      echo "$t $&vr" >> tc_curve.txt
+    end
     if vr < 0.704 * scale
       set live = 0
     end

@@ -39,6 +39,8 @@ set previous = 0
 set stepmax = -1
 set stepmin = 1
 set errmin = 100
+* curve file
+echo "# code vref_v" > trim_curve.txt
 foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
   alterparam code = $c
   reset
@@ -47,6 +49,8 @@ foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26
   let vr = v(vref)
   let vr1 = v(vdd) - v(xdut.xptat.src1)
   let vr2 = v(vdd) - v(xdut.xvtp.g5)
+  * curve point
+  echo "$c $&vr" >> trim_curve.txt
   if vr < 0.704 * scale
     set live = 0
   end
