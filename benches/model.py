@@ -23,7 +23,8 @@ K_RATIO = 8        # M1 to M2, eight units against one
 UNTRIMMED = 16
 TOP_CODE = 31
 RAMP_END = 10e-6   # supply ramp of model_startup.sp
-POLES = 8
+POLES = 10
+WINDOW = (0.704, 0.896)   # VREF of a running reference, as in the benches
 SPAN = 165.0       # -40 to 125 C
 GRID = list(range(-40, 126))
 
@@ -239,8 +240,16 @@ def main():
         half, final, ramp_end = rows(output, "startup", 3)[0]
         params["t_delay"] = start_delay(half, final, ramp_end)
 
-        run_ngspice(deck("model_supply", header, netlist), folder,
-                    "model_supply")
+        flat = is_flat(netlist.read_text())
+        output = run_ngspice(deck("model_whole", header, netlist, flat),
+                             folder, "model_whole")
+        if "no figure" in output:
+            raise BenchError("the whole reference left its operating window")
+        transistors = {round(t): v for t, v in rows(output, "whole", 2)}
+        ac_point = rows(output, "ac_point", 1)[0][0]
+        if not WINDOW[0] <= ac_point <= WINDOW[1]:
+            raise BenchError(f"VREF {ac_point} V at the supply sweep's point")
+
         frequency, response = read_transfer(folder / "supply_transfer.txt")
         fit = pole_fit.fit(frequency, response, POLES)
         poles, residues, direct = pole_fit.normalise(fit.poles, fit.residues,
@@ -249,13 +258,6 @@ def main():
         params_path.write_text(format_params(params, poles, residues, direct))
 
         model = run_model(params_path, folder)
-
-        flat = is_flat(netlist.read_text())
-        output = run_ngspice(deck("model_whole", header, netlist, flat),
-                             folder, "model_whole")
-        if "no figure" in output:
-            raise BenchError("the whole reference left its operating window")
-        transistors = {round(t): v for t, v in rows(output, "whole", 2)}
         err_pct, tc_ppm = compare(model, transistors)
         with open(folder / "model_vs_transistors.csv", "w") as table:
             table.write("temp_c,model_v,transistor_v\n")

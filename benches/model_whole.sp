@@ -4,7 +4,7 @@ model_whole: VREF of the whole reference on a 1 C grid, code 10000
 * ==============================================================================
 
 .param code = 16
-vsup    supply 0 dc {vdd}
+vsup    supply 0 dc {vdd} ac 1
 .include benches/fixture.spice
 .include cells/bravtr.spice
 .include benches/nodeset.spice
@@ -13,6 +13,24 @@ vsup    supply 0 dc {vdd}
 set num_threads=1
 option reltol=1e-5
 save vref vdd xdut.xptat.src1 xdut.xvtp.g5
+
+* ------------------------------------------------------------------------------
+* Supply transfer at the corner's temperature
+* ------------------------------------------------------------------------------
+* The model's pole set is fitted to this sweep, the one that the psrr bench
+* reads, because the layout's coupling capacitances are not in the blocks.
+op
+let tcircuit = @rsup[temp]
+alterparam tnode = $&tcircuit
+reset
+destroy all
+op
+let vac = v(vref)
+echo "ac_point $&vac"
+ac dec 20 1 100meg
+let transfer = v(vref) / v(vdd)
+wrdata supply_transfer.txt transfer
+destroy all
 
 * ------------------------------------------------------------------------------
 * One operating point per degree

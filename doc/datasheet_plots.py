@@ -279,11 +279,10 @@ def supply_transfer(params, poles, frequency):
 
 
 def model_rejection_db(params, poles, v_nom, frequencies):
-    tau = filter_tau(params)
+    """The pole set is the supply transfer to vref, filter included."""
     rejection = []
     for frequency in frequencies:
-        gain = (v_nom * params["s_vdd"] * supply_transfer(params, poles, frequency)
-                / (1 + 2j * math.pi * frequency * tau))
+        gain = v_nom * params["s_vdd"] * supply_transfer(params, poles, frequency)
         if abs(gain) == 0:
             raise PlotError(f"model gain is zero at {frequency:g} Hz")
         rejection.append(-20 * math.log10(abs(gain)))
@@ -633,6 +632,44 @@ def trim_plot(runs, corners, colours):
                 ("VREF (V)",), curves, x_ticks=tuple(range(0, 32, 4)))
 
 
+def trim_table(runs, corners):
+    """Markdown table of VREF and its step at every code, 3.6 V and 27 C.
+
+    Raises PlotError where a step is not positive, so the printed table is
+    monotonic at every corner or not printed at all."""
+    columns = []
+    for corner in corners:
+        found = None
+        for run in nominal_runs(runs, "trim", corners):
+            _, vdd, temp = run_conditions(deck_text(run))
+            if run.corner == corner and vdd == 3.6 and temp == 27:
+                found = run
+        if found is None:
+            raise PlotError(f"no trim run at {corner}, 3.6 V, 27 C")
+        rows = read_columns(checked(found, "trim_curve.txt"), 2)
+        if [row[0] for row in rows] != list(range(32)):
+            raise PlotError(f"trim/{found.name}: trim_curve.txt does not hold "
+                            "codes 0 to 31 in order")
+        vref = column(rows, 1)
+        middle = (vref[0] + vref[31]) / 2
+        steps = [None] + [100 * (vref[k] - vref[k - 1]) / middle
+                          for k in range(1, 32)]
+        if any(step <= 0 for step in steps[1:]):
+            raise PlotError(f"trim/{found.name}: VREF does not rise at every code")
+        columns.append((vref, steps))
+
+    head = "| Code |" + "".join(f" {corner} VREF (V) | step (%) |"
+                                 for corner in corners)
+    lines = [head, "|---" * (1 + 2 * len(corners)) + "|"]
+    for code in range(32):
+        cells = [f"{code:05b}"]
+        for vref, steps in columns:
+            cells.append(f"{vref[code]:.5f}")
+            cells.append("" if steps[code] is None else f"{steps[code]:.3f}")
+        lines.append("| " + " | ".join(cells) + " |")
+    return "\n".join(lines)
+
+
 def mismatch_histogram(runs):
     samples = sorted((run for run in runs if run.bench == "vref"
                       and run.corner == "tt" and run.sample is not None
@@ -753,6 +790,8 @@ def main(argv=None):
     parser.add_argument("--corners", default=",".join(CORNERS),
                         help="corners every plot must show")
     parser.add_argument("--out", default=str(DOC), help="folder for the PNGs")
+    parser.add_argument("--trim-table", action="store_true",
+                        help="print the trim table in Markdown and draw nothing")
     args = parser.parse_args(argv)
     corners = [corner for corner in args.corners.split(",") if corner]
     out = Path(args.out)
@@ -762,6 +801,9 @@ def main(argv=None):
         runs = find_runs(expand(args.folders))
         if not runs:
             raise PlotError(f"no run folders in {', '.join(args.folders)}")
+        if args.trim_table:
+            print(trim_table(runs, corners))
+            return
         models = find_models(runs, corners)
         colours = colours_of(runs)
         plots = [temperature_plot(runs, models, corners, colours),

@@ -199,3 +199,43 @@ run, and in one of them (sample 32) it settled in a state from which VREF
 ended at 0.118 V with both loops running. The vref and ripple benches now
 start their runs with every node at 0 V (uic), as startup and idd do; sample
 32 then reads 0.811 V with no error.
+
+17. Model with quadratic temperature terms
+==========================================
+
+The first cut of the model carried the PTAT pair's slope factor n, VSG5, the
+weights and the mirror ratio as quadratics in temperature. At tt the model
+was 0.34 % off the extracted core at 125 C, with a box coefficient of
+81.8 ppm/C against the transistors' 100.6 ppm/C, close to the 0.5 % limit.
+The pair runs in moderate inversion, so n falls from 2.05 at -40 C to 1.81 at
+125 C along a curve that a quadratic misses by 0.45 % of n. With cubics the
+model lies within 0.031 % of the transistors at tt (signoff sim, model bench,
+extracted core), and the fit was tried against the same block run before the
+change.
+
+18. False operating point in a block run of the model fault
+===========================================================
+
+With R1 at half its length (the model fault), the block run at 95 C landed on
+a false solution of the poly resistor model, with VSG5 at -4.9 V and 4.4 mA
+in R2, and the bench stopped because that current left its 10 nA to 10 uA
+window. The nodesets are fitted to the design's running state, which the
+fault moves. A block point whose VSG5 lies outside 0.3 to 2 V is now solved
+once more from the nodesets of a point 10 C warmer, and the bench prints how
+many points it solved twice (block_retries). With the fault the retried point
+is in place and the model's box coefficient reads 734.5 ppm/C; the design
+itself needed no retry at any corner.
+
+19. Model's ripple transfer from the open tap of the schematic blocks
+=====================================================================
+
+The first cut of the model took its supply transfer from an AC run of the
+schematic blocks with the tap open, and passed it through the model's own
+filter. Against the psrr bench on the extracted core it gave up to 14 dB more
+rejection at tt below 1 MHz, and 17 dB more at slow_cold (psrr at that
+corner's own supply), because the layout's coupling capacitances are not in
+the schematic blocks. The pole set is now fitted, with ten poles, to the AC
+run of the whole extracted core from vdd to vref at the corner's temperature
+and 3.6 V, filter included, which is the sweep that the psrr bench reads. The
+fit lies within 0.027 dB rms of that sweep at tt. The block runs still set
+every other parameter.

@@ -374,11 +374,13 @@ module bravtr_model #(
     starting = 0;
 
     if (!running || now < t_enable + t_delay) held_vth = 0.0;
-    else                                      held_vth = v_nom * (1.0 + s_vdd * ripple(u));
+    else                                      held_vth = v_nom;
 
+    // The pole set is the supply transfer to vref, filter included, so the
+    // supply term scales the filtered output rather than the tap.
     held_u     = u;
     held_valid = 1;
-    vref       = filtered;
+    vref       = filtered * (1.0 + s_vdd * ripple(u));
   endtask
 
   // The edge between two steps sets the start-up time, so the delay does

@@ -330,7 +330,7 @@ module bravtr_model_tb;
 
     supply_gain(w, gain_re, gain_im);
     gain     = $sqrt(gain_re * gain_re + gain_im * gain_im);
-    expected = RIPPLE * tap_voltage(27.0, 16) * param("s_vdd") * gain / $sqrt(1.0 + (w * tau) ** 2);
+    expected = RIPPLE * tap_voltage(27.0, 16) * param("s_vdd") * gain;
     report("ripple", magnitude_of(measured / expected - 1.0) <= TOLERANCE,
            $sformatf("measured %.4e V", measured),
            $sformatf("expected %.4e V within 2 %%, |G| = %.3f", expected, gain));

@@ -172,9 +172,8 @@ class ModelCurves(unittest.TestCase):
         low, pole = plots.model_rejection_db(self.params, self.poles, 0.8,
                                              [1e-3, 1e3])
         self.assertAlmostEqual(low, DC_REJECTION_DB, places=4)
-        # pole at 1 kHz adds 3.01 dB, the 20 us filter 0.068 dB
-        expected = DC_REJECTION_DB + 10 * math.log10(2) \
-            + 10 * math.log10(1 + (2 * math.pi * 1e3 * 20e-6) ** 2)
+        # pole at 1 kHz adds 3.01 dB, and the filter is in the pole set
+        expected = DC_REJECTION_DB + 10 * math.log10(2)
         self.assertAlmostEqual(pole, expected, places=4)
 
     def test_pair_adds_conjugate(self):
@@ -239,6 +238,35 @@ class Folders(unittest.TestCase):
                 plots.checked(runs["tt"], "tc_curve.txt")
             with self.assertRaisesRegex(plots.PlotError, "no tc_curve.txt"):
                 plots.checked(runs["fast_hot"], "tc_curve.txt")
+
+    def trim_runs(self, folder, falling_code=None):
+        for corner in ("tt", "fast_hot"):
+            path = folder / "trim" / f"{corner}_temp_27_vdd_3.6"
+            path.mkdir(parents=True)
+            (path / "run.sp").write_text(f"* run at {corner}, 3.6 V, 27 C\n")
+            (path / "run.log").write_text("reach_pct = 12\n")
+            levels = [0.7 + 0.00625 * code for code in range(32)]
+            if falling_code is not None and corner == "fast_hot":
+                levels[falling_code] = levels[falling_code - 1] - 1e-4
+            (path / "trim_curve.txt").write_text(
+                "# code vref_v\n" + "".join(f"{code} {level}\n"
+                                            for code, level in enumerate(levels)))
+        return plots.find_runs([folder])
+
+    def test_trim_table_steps(self):
+        with tempfile.TemporaryDirectory() as name:
+            table = plots.trim_table(self.trim_runs(Path(name)),
+                                     ["tt", "fast_hot"]).splitlines()
+        self.assertEqual(len(table), 34)
+        # 6.25 mV over the 0.796875 V midpoint
+        self.assertEqual(table[3], "| 00001 | 0.70625 | 0.784 | 0.70625 | 0.784 |")
+
+    def test_trim_table_refuses_a_falling_code(self):
+        for code in (1, 31):
+            with tempfile.TemporaryDirectory() as name:
+                runs = self.trim_runs(Path(name), falling_code=code)
+                with self.assertRaisesRegex(plots.PlotError, "does not rise"):
+                    plots.trim_table(runs, ["tt", "fast_hot"])
 
     def test_no_matplotlib_needed(self):
         probe = ("import sys; sys.path.insert(0, 'doc'); "
