@@ -296,10 +296,12 @@ def model_startup(params, v_nom, ramp_end_s, times):
             for t in times]
 
 
-def nominal_vref(table):
-    if MODEL_TEMP not in table:
-        raise PlotError(f"model table has no row at {MODEL_TEMP} C")
-    return table[MODEL_TEMP][0]
+def nominal_vref(table, temperature=MODEL_TEMP):
+    """The model's VREF at code 10000 and 3.6 V at a whole temperature."""
+    key = round(temperature)
+    if key not in table:
+        raise PlotError(f"model table has no row at {key} C")
+    return table[key][0]
 
 
 # ------------------------------------------------------------------------------
@@ -593,9 +595,12 @@ def startup_plot(runs, models, corners, colours):
         curves.append(Curve(times_us, column(rows, 2), label, colour, panel=1))
         model = models.get(run.corner)
         if model and model.params and model.table:
+            # the model's level at the run's own temperature
+            _, _, temperature = run_conditions(deck_text(run))
             end = rows[-1][0]
             times = [end * k / 2000 for k in range(2001)]
-            vref = model_startup(model.params, nominal_vref(model.table), ramp,
+            vref = model_startup(model.params,
+                                 nominal_vref(model.table, temperature), ramp,
                                  times)
             curves.append(Curve([t * 1e6 for t in times], vref,
                                 f"{run.corner} model", colour, "--", panel=1))

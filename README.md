@@ -54,7 +54,7 @@ Each code step moves VREF by about 0.785 % of the range midpoint. Code 00000 giv
 
 ## 3 Results
 
-The table below is `build/signoff/bravtr/spec/table.md` of the CI run of `bash .ci/run` on a fresh clone made on 2026-12-24 (`signoff run signoff/bravtr.toml`, signoff 1.6c). Every figure comes from the extracted core: the layout drawn by `layout/bravtr.tcl`, extracted by signoff with capacitances only and simulated in ngspice. The model rows are not measured because the model does not exist yet.
+The table below is `build/signoff/bravtr/spec/table.md` of the CI run, `bash .ci/run` on a fresh clone on 2026-12-24 (`signoff run signoff/bravtr.toml`, signoff 1.6c, ended SIGNOFF PASS), with the source of each figure added to its status. Every transistor figure comes from the extracted core: the layout drawn by `layout/bravtr.tcl`, extracted by signoff with capacitances only and simulated in ngspice. The two model rows compare the real-number model with that extracted core.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -78,8 +78,8 @@ The table below is `build/signoff/bravtr/spec/table.md` of the CI run of `bash .
 | VREF within 1 % of its final value after VDD ramps 0 to 3.0 V in 10 us | at most 300 | 177.49 | us | slow_cold vdd=3.0 | 110.26 | 177.49 | met, extracted |
 | PTAT loop out of its zero-current state after the ramp (voltage across R1) | at least 20 | 84.652 | mV | slow_cold vdd=3.0 | 84.652 | 129.61 | met, extracted |
 | VTP loop out of its zero-current state after the ramp (voltage across R2) | at least 0.5 | 0.63609 | V | fast_hot vdd=3.0 | 0.63609 | 1.07 | met, extracted |
-| Model against transistors, VREF from -40 to 125 C, 3.6 V, untrimmed, every corner | at most 0.5 |  | % |  |  |  | not measured |
-| Temperature coefficient from the model on a 1 C grid, 3.6 V, untrimmed, typical | at most 150 |  | ppm/C |  |  |  | not measured |
+| Model against transistors, VREF from -40 to 125 C, 3.6 V, untrimmed, every corner | at most 0.5 | 0.0716 | % | fast_hot vdd=3.6 | 0.0283 | 0.0716 | met, model against extracted |
+| Temperature coefficient from the model on a 1 C grid, 3.6 V, untrimmed, typical | at most 150 | 98.395 | ppm/C | tt vdd=3.6 | 98.395 | 98.395 | met, model |
 | Phase margin of the M5-M6 loop, broken at M6's gate with the mirror path, every corner | at least 45 | 64.99 | deg | slow_cold | 64.99 | 69.49 | met, extracted |
 | Temperature coefficient with the kit's combined-library res_xhigh_po coefficients restored, 3.6 V, every corner | at most 300 | 72.977 | ppm/C | slow_cold vdd=3.6 | 59.038 | 72.977 | met, extracted |
 | Temperature coefficient with the kit's reference-library res_xhigh_po coefficient restored, 3.6 V, typical | at most 150 | 38.201 | ppm/C | tt vdd=3.6 | 38.201 | 38.201 | met, extracted |
@@ -98,18 +98,18 @@ The core measures 858 um by 209 um, 0.180 mm2 (signoff's figure bravtr.area_um2 
 
 ## 4 Verification
 
-`signoff` is the project's sign-off tool and must be on PATH, with ngspice and the sky130A kit under `$PDK_ROOT`. `signoff run signoff/bravtr.toml` runs every bench at tt, slow_cold and fast_hot on the extracted core, with 30 mismatch samples where a row asks for them, and prints its verdict on the last line. `signoff run signoff/bravtr_core.toml` checks the drawn core alone: DRC with the kit's KLayout deck and Magic's full rules, LVS with Magic and netgen, and the row vref_core. Only a last line of SIGNOFF PASS is signed off; the present state of signoff/bravtr.toml is SIGNOFF OPEN, with every open item listed in `signoff/pending`, and signoff/bravtr_core.toml ends SIGNOFF PASS.
+`signoff` is the project's sign-off tool and must be on PATH, with ngspice and the sky130A kit under `$PDK_ROOT`. `signoff run signoff/bravtr.toml` runs every bench at tt, slow_cold and fast_hot on the extracted core, with 30 mismatch samples where a row asks for them, and prints its verdict on the last line. `signoff run signoff/bravtr_core.toml` checks the drawn core alone: DRC with the kit's KLayout deck and Magic's full rules, LVS with Magic and netgen, and the row vref_core. Only a last line of SIGNOFF PASS is signed off. Both configurations ended SIGNOFF PASS in the CI run above. `signoff/pending` still lists the item transient_runaway, a limitation of the kit's models under which no check fails (doc/failures.rst, note 5).
 
-The benches are plain ngspice decks in `benches/` (tc, vref, trim, line, psrr, ripple, startup, idd) and three command benches in Python (tc_rtc, loop, headroom). Each loads vref with 5 pF, feeds vdd through 1 ohm and the trim pins through 1 kohm, and prints no figure unless VREF and the voltages across R1 and R2 are in their operating windows. The start-up fault in `tests/faults/` changes both the schematic and the layout script, is entered twice in `signoff/bravtr.toml` and is caught by startup_vtp and idd; the layout fault, one unit of the VTP mirror without its drain strap, is entered in `signoff/bravtr_core.toml` and caught by lvs. The transient benches repeat a run on a finer grid only when VREF, src1, g5, the tap or the ladder top leaves the rails by more than 0.5 V, which the kit's models can cause (doc/failures.rst, note 5), and print how many runs they repeated. The project row vtp_loop_pm holds the phase margin of the M5-M6 loop at 45 degrees or more at every corner. The project rows trim_top and trim_bottom and two goals hold the trim coverage: a part 4 sigma low or high at any corner must still reach within 1 % of 0.80 V at an end code.
+The benches are plain ngspice decks in `benches/` (tc, vref, trim, line, psrr, ripple, startup, idd) and four command benches in Python (tc_rtc, loop, model, headroom). Each loads vref with 5 pF, feeds vdd through 1 ohm and the trim pins through 1 kohm, and prints no figure unless VREF and the voltages across R1 and R2 are in their operating windows. The start-up fault in `tests/faults/` changes both the schematic and the layout script, is entered twice in `signoff/bravtr.toml` and is caught by startup_vtp and idd; the layout fault, one unit of the VTP mirror without its drain strap, is entered in `signoff/bravtr_core.toml` and caught by lvs. The transient benches repeat a run on a finer grid only when VREF, src1, g5, the tap or the ladder top leaves the rails by more than 0.5 V, which the kit's models can cause (doc/failures.rst, note 5), and print how many runs they repeated. The model bench takes the model's parameters from block runs of the schematic cells at the corner in force, fits the supply transfer of the extracted core, runs `model/bravtr_model.sv` in Icarus on a 1 C grid and the extracted core on the same grid, and prints the rows model_agree and model_tc; the model fault types R1 at half its length in the schematic and is caught by model_tc (734.5 ppm/C with the fault in a run on a patched copy, `signoff sim signoff/bravtr.toml model --corner tt`). The project row vtp_loop_pm holds the phase margin of the M5-M6 loop at 45 degrees or more at every corner. The project rows trim_top and trim_bottom and two goals hold the trim coverage: a part 4 sigma low or high at any corner must still reach within 1 % of 0.80 V at an end code.
 
 On a fresh machine, two commands are used:
 
 | Command | Action |
 |---|---|
 | `make` | Builds the layout, runs every bench at the typical corner on the extracted core with `signoff sim` and prints a table of the figures |
-| `make check` | Runs the project's tests, builds the layout, then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending` |
+| `make check` | Runs the project's tests and the model's Icarus testbench, builds the layout, then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending` |
 
-`bash .ci/run` installs what the checks need and calls `make check`; on this machine `make check` took 461 s in the run above. Records outside CI are `make kit` (kit bench, doc/kit.rst), `make headroom` (VDS less VDSAT of every analog MOS at slow_cold, 3.0 V, schematic), `make isub` (substrate current of the output cascodes at 5.5 V, schematic), `make crossings` (start-up at the process and resistor crossings, extracted) and `make nodeset`, which rewrites `benches/nodeset.spice` after a change to the cells. Their latest results are in doc/design_review.rst.
+`bash .ci/run` installs what the checks need and calls `make check`; on this machine `make check` took 604 s in the run above. `make model` runs the model's self-checking testbench alone, and `make datasheet` draws the datasheet's plots from the sign-off run that `make check` leaves in `build/signoff/bravtr`; it needs matplotlib (`python3 -m pip install matplotlib`), which CI does not install. Records outside CI are `make kit` (kit bench, doc/kit.rst), `make headroom` (VDS less VDSAT of every analog MOS at slow_cold, 3.0 V, schematic), `make isub` (substrate current of the output cascodes at 5.5 V, schematic), `make crossings` (start-up at the process and resistor crossings, extracted) and `make nodeset`, which rewrites `benches/nodeset.spice` after a change to the cells. Their latest results are in doc/design_review.rst.
 
 The state of each view is given in this table.
 
@@ -119,13 +119,14 @@ The state of each view is given in this table.
 | Layout | three pieces placed and wired by `layout/bravtr.tcl` | `make layout` |
 | DRC | clean in the KLayout deck and Magic's full rules | `signoff run signoff/bravtr_core.toml` |
 | LVS | match | `signoff run signoff/bravtr_core.toml` |
-| Extracted simulation | every row met but the model's | `signoff run signoff/bravtr.toml` |
-| Model | not built | listed in `signoff/pending` |
+| Extracted simulation | every row met | `signoff run signoff/bravtr.toml` |
+| Model | real-number SystemVerilog, within 0.072 % of the extracted core at every corner | `make model` and `signoff run signoff/bravtr.toml` (model bench) |
 
 ## 5 Documents
 
 | File | Content |
 |---|---|
+| doc/datasheet.md | Datasheet, with the plots `doc/*.png` drawn by `doc/datasheet_plots.py` |
 | doc/kit.rst | Kit bench figures and the weights a and b |
 | doc/design_review.rst | Review findings, their fixes and the runs that cover them |
 | doc/failures.rst | Design failures met while building, with cause and fix |
