@@ -210,8 +210,7 @@ was 0.34 % off the extracted core at 125 C, with a box coefficient of
 The pair runs in moderate inversion, so n falls from 2.05 at -40 C to 1.81 at
 125 C along a curve that a quadratic misses by 0.45 % of n. With cubics the
 model lies within 0.031 % of the transistors at tt (signoff sim, model bench,
-extracted core), and the fit was tried against the same block run before the
-change.
+extracted core). Both fits were first compared on the same block run at tt.
 
 18. False operating point in a block run of the model fault
 ===========================================================

@@ -91,7 +91,7 @@ The typ of the worst ripple rejection is the least of the three codes at tt. The
 
 ngspice applies no temperature coefficient to the res_xhigh_po body, while the kit states it twice, as -2.47e-3 per C in its combined library and -1.47e-3 per C in its reference library. The tc_rtc bench restores each statement on a copy of the netlist. Silicon lies between the two, so the coefficient of a real part is expected between 38 and 63 ppm/C at tt, and the figure on ngspice's coefficient-free resistor (100.6 ppm/C) lies outside that bracket.
 
-The tc, trim and model benches read plain operating points, which can land up to about 0.45 mV off the state that a transient settles to (doc/failures.rst, note 14). At fast_hot the extracted core's operating points from 92 C upward sit 0.45 mV under the trend of the cooler points, and this step is most of the model difference of 0.072 % at that corner.
+The tc, trim and model benches read plain operating points, which can land a few tenths of a millivolt off the state that a transient settles to (doc/failures.rst, note 14). At fast_hot the extracted core's operating points from 92 C upward sit 0.45 mV under the trend of the cooler points, and this step is most of the model difference of 0.072 % at that corner.
 
 ## 5 Untrimmed VREF and mismatch
 
@@ -162,7 +162,7 @@ Rejection of supply ripple at vref, output filter included, is shown below again
 
 ## 10 Start-up
 
-VREF after vdd ramps from 0 to 3.0 V in 10 us is shown below at the three corners (extracted, startup bench of the CI run), with the model's start-up dashed. Both loops leave their zero-current states within a few microseconds of the ramp's end (the model bench's block runs give 0.85 us at tt, 3.84 us at slow_cold and none at fast_hot), and the rest of the settling is the output filter's rise through the tap's resistance, the switch tree and Rf. The model draws that rise from its own parameters, taken at 3.6 V, with its level at the run's temperature.
+VREF after vdd ramps from 0 to 3.0 V in 10 us is shown below at the three corners (extracted, startup bench of the CI run), with the model's start-up dashed. Both loops leave their zero-current states within a few microseconds of the ramp's end (the model bench's block runs give 0.85 us at tt, 3.84 us at slow_cold and none at fast_hot), and the rest of the settling is the output filter's rise through the tap's resistance, the switch tree and Rf. The model draws that rise from its own parameters, taken at 3.6 V, with its level at the run's temperature. Its time to 1 % is 130.2 us at tt, 163.8 us at slow_cold and 102.8 us at fast_hot, 7 to 8 % shorter than the extracted core's 141.6, 177.5 and 110.3 us. The cause of the difference was not traced.
 
 ![Start-up](startup.png)
 
