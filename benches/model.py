@@ -21,9 +21,10 @@ CHARGE = 1.602176634e-19
 K_RATIO = 8        # M1 to M2, eight units against one
 UNTRIMMED = 16
 TOP_CODE = 31
-RAMP_END = 10e-6   # supply ramp of model_startup.sp
 POLES = 10
 WINDOW = (0.704, 0.896)   # VREF of a running reference, as in the benches
+VSG_WINDOW = (0.3, 2.0)   # VSG5 of a running VTP loop
+R1_WINDOW = (0.02, 0.5)   # drop across R1 of a running PTAT loop
 SPAN = 165.0       # -40 to 125 C
 GRID = list(range(-40, 126))
 
@@ -75,8 +76,8 @@ def block_parameters(block, tap, supply, t_nom, vdd_nom):
     """Model parameters of the current sources, mirror and ladder.
 
     block holds the lines of model_blocks.sp, one per temperature; tap the
-    tap voltage unloaded and loaded; supply the tap voltage at the supply
-    ends. The model's equations are exact at every temperature of the run,
+    tap voltage unloaded and loaded; supply the supply, the tap voltage,
+    VSG5 and the drop across R1 at the supply ends. The model's equations are exact at every temperature of the run,
     and the cubics carry them in between."""
     data = np.array(block, dtype=float)
     (temperature, i_r1, v_r1, i_r2, v_sg, i_m9, i_m10, i_m11, i_out,
@@ -87,6 +88,11 @@ def block_parameters(block, tap, supply, t_nom, vdd_nom):
                           ("I(M10)", i_m10), ("ladder", i_out)):
         if np.any(current < 1e-8) or np.any(current > 1e-5):
             raise BenchError(f"{name} outside 10 nA to 10 uA: loop not running")
+    ends = {row[0]: row[1] for row in supply}
+    if set(ends) != {3.0, 5.5}:
+        raise BenchError("supply points are not 3.0 and 5.5 V")
+    running_loops(np.concatenate([v_sg, [row[2] for row in supply]]),
+                  np.concatenate([v_r1, [row[3] for row in supply]]))
     nominal = np.flatnonzero(temperature == t_nom)
     if len(nominal) != 1:
         raise BenchError(f"no block run at {t_nom} C")
@@ -103,10 +109,10 @@ def block_parameters(block, tap, supply, t_nom, vdd_nom):
     r_unit = (tap31[k] - tap0[k]) / (TOP_CODE * i_out[k])
 
     unloaded, loaded, drawn = tap
+    if abs(unloaded - v_tap[k]) > 1e-3:
+        raise BenchError(f"tap at {unloaded} V in its resistance run, "
+                         f"{v_tap[k]} V in the block run at {t_nom} C")
     r_switch = (unloaded - loaded) / drawn - (r_base + UNTRIMMED * r_unit)
-    ends = dict(supply)
-    if set(ends) != {3.0, 5.5}:
-        raise BenchError("supply points are not 3.0 and 5.5 V")
     s_vdd = (ends[5.5] - ends[3.0]) / (2.5 * v_tap[k])
 
     params = {"t_nom": t_nom, "vdd_nom": vdd_nom, "k_ratio": K_RATIO,
@@ -117,6 +123,14 @@ def block_parameters(block, tap, supply, t_nom, vdd_nom):
         for order, value in enumerate(cubic(temperature, values, t_nom)):
             params[f"{prefix}{order}"] = value
     return params
+
+
+def running_loops(v_sg, v_r1):
+    """Refuse a point where either loop is dead or on a false solution."""
+    if np.any(np.asarray(v_sg) < VSG_WINDOW[0]) or np.any(np.asarray(v_sg) > VSG_WINDOW[1]):
+        raise BenchError(f"VSG5 outside {VSG_WINDOW[0]} to {VSG_WINDOW[1]} V")
+    if np.any(np.asarray(v_r1) < R1_WINDOW[0]) or np.any(np.asarray(v_r1) > R1_WINDOW[1]):
+        raise BenchError(f"drop across R1 outside {R1_WINDOW[0]} to {R1_WINDOW[1]} V")
 
 
 def filter_parameters(resistance, corner, c_load):
@@ -226,7 +240,7 @@ def main():
         retries = rows(output, "retries", 1)[0][0]
         params = block_parameters(rows(output, "block", 12),
                                   rows(output, "tap", 3)[0],
-                                  rows(output, "supply", 2), 27, vdd_nom)
+                                  rows(output, "supply", 4), 27, vdd_nom)
 
         output = run_ngspice(deck("model_filter", header, netlist), folder,
                              "model_filter")
@@ -245,9 +259,10 @@ def main():
         if "no figure" in output:
             raise BenchError("the whole reference left its operating window")
         transistors = {round(t): v for t, v in rows(output, "whole", 2)}
-        ac_point = rows(output, "ac_point", 1)[0][0]
+        ac_point, ac_r1, ac_r2 = rows(output, "ac_point", 3)[0]
         if not WINDOW[0] <= ac_point <= WINDOW[1]:
             raise BenchError(f"VREF {ac_point} V at the supply sweep's point")
+        running_loops([ac_r2], [ac_r1])
 
         frequency, response = read_transfer(folder / "supply_transfer.txt")
         fit = pole_fit.fit(frequency, response, POLES)

@@ -80,7 +80,9 @@ foreach s 3.0 5.5
   reset
   op
   let tap = v(vtap)
-  echo "supply $s $&tap"
+  let vsg = v(vdd) - v(xdut.xvtp.g5)
+  let vr1 = v(vdd) - v(xdut.xptat.src1)
+  echo "supply $s $&tap $&vsg $&vr1"
   destroy
 end
 echo "retries $retries"

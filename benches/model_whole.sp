@@ -26,7 +26,9 @@ reset
 destroy all
 op
 let vac = v(vref)
-echo "ac_point $&vac"
+let vacr1 = v(vdd) - v(xdut.xptat.src1)
+let vacr2 = v(vdd) - v(xdut.xvtp.g5)
+echo "ac_point $&vac $&vacr1 $&vacr2"
 ac dec 20 1 100meg
 let transfer = v(vref) / v(vdd)
 wrdata supply_transfer.txt transfer

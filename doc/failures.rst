@@ -221,7 +221,9 @@ in R2, and the bench stopped because that current left its 10 nA to 10 uA
 window. The nodesets are fitted to the design's running state, which the
 fault moves. A block point whose VSG5 lies outside 0.3 to 2 V is now solved
 once more from the nodesets of a point 10 C warmer, and the bench prints how
-many points it solved twice (block_retries). With the fault the retried point
+many points it solved twice (block_retries). A block point, supply end or
+supply-sweep point whose VSG5 still lies outside 0.3 to 2 V, or whose drop
+across R1 lies outside 20 to 500 mV, stops the bench. With the fault the retried point
 is in place and the model's box coefficient reads 734.5 ppm/C; the design
 itself needed no retry at any corner.
 

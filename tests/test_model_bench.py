@@ -41,7 +41,7 @@ def block_lines(r1=1.0e5, n0=1.8, n1=2e-4, r2=1.2e6, vsg0=0.9, vsg1=-1.2e-3,
     return lines
 
 
-def extract(lines, supply=((3.0, 0.7995), (5.5, 0.8015))):
+def extract(lines, supply=((3.0, 0.7995, 0.89, 0.1), (5.5, 0.8015, 0.89, 0.1))):
     vtap = [line for line in lines if line[0] == 27][0][11]
     tap = (vtap, vtap - 10e-9 * 8.5e5, 10e-9)
     return model.block_parameters(lines, tap, list(supply), 27, 3.6)
@@ -104,7 +104,8 @@ class BlockParameters(unittest.TestCase):
 
     def test_supply_slope_sign(self):
         rising = extract(block_lines())
-        falling = extract(block_lines(), supply=((3.0, 0.8015), (5.5, 0.7995)))
+        falling = extract(block_lines(), supply=((3.0, 0.8015, 0.89, 0.1),
+                                                 (5.5, 0.7995, 0.89, 0.1)))
         vtap = block_lines()[3][11]
         self.assertAlmostEqual(rising["s_vdd"], 0.002 / (2.5 * vtap), places=12)
         self.assertAlmostEqual(falling["s_vdd"], -rising["s_vdd"], places=12)
@@ -115,11 +116,29 @@ class BlockParameters(unittest.TestCase):
         with self.assertRaises(BenchError):
             extract(lines)
 
+    def test_false_solution_fails(self):
+        lines = block_lines()
+        lines[5] = lines[5][:4] + (3.2,) + lines[5][5:]
+        with self.assertRaisesRegex(BenchError, "VSG5"):
+            extract(lines)
+        with self.assertRaisesRegex(BenchError, "R1"):
+            extract(block_lines(), supply=((3.0, 0.7995, 0.89, 0.001),
+                                           (5.5, 0.8015, 0.89, 0.1)))
+
+    def test_tap_run_off_the_block_run_fails(self):
+        lines = block_lines()
+        vtap = lines[3][11]
+        with self.assertRaises(BenchError):
+            model.block_parameters(lines, (vtap + 0.01, vtap, 1e-8),
+                                   [(3.0, 0.8, 0.89, 0.1), (5.5, 0.8, 0.89, 0.1)],
+                                   27, 3.6)
+
     def test_no_nominal_temperature_fails(self):
         lines = [line for line in block_lines() if line[0] != 27]
         with self.assertRaises(BenchError):
             model.block_parameters(lines, (0.8, 0.79, 1e-8),
-                                   [(3.0, 0.8), (5.5, 0.8)], 27, 3.6)
+                                   [(3.0, 0.8, 0.89, 0.1), (5.5, 0.8, 0.89, 0.1)],
+                                   27, 3.6)
 
 
 class FilterAndStart(unittest.TestCase):
