@@ -60,9 +60,9 @@ end
 * Tap resistance at 27 C
 * ------------------------------------------------------------------------------
 * 10 nA drawn out of the tap gives its Thevenin resistance, tree included.
-option temp = 27
 alterparam tnode = 27
 reset
+option temp = 27
 op
 let tap = v(vtap)
 set unloaded = "$&tap"
@@ -75,9 +75,11 @@ alter itap dc = 0
 * ------------------------------------------------------------------------------
 * Supply ends at 27 C
 * ------------------------------------------------------------------------------
+* reset returns the circuit to the corner's temperature, so it is set after
 foreach s 3.0 5.5
   alterparam vdd = $s
   reset
+  option temp = 27
   op
   let tap = v(vtap)
   let vsg = v(vdd) - v(xdut.xvtp.g5)

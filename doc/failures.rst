@@ -240,3 +240,16 @@ run of the whole extracted core from vdd to vref at the corner's temperature
 and 3.6 V, filter included, which is the sweep that the psrr bench reads. The
 fit lies within 0.027 dB rms of that sweep at tt. The block runs still set
 every other parameter.
+
+20. Model bench's 27 C runs at the corner's temperature
+=======================================================
+
+The tap resistance and the supply ends of the model's block run set the
+temperature to 27 C before a reset, and the reset returned the circuit to the
+corner's own temperature, so at slow_cold they ran at -40 C and at fast_hot at
+125 C. The check that the tap resistance run agrees with the block run at
+27 C within 1 mV found it at slow_cold (0.8232 V against 0.8146 V). The
+temperature is now set after the reset, as in the tc bench. The two
+parameters affected were the switch tree's resistance and the supply slope at
+those corners; the model's VREF at 3.6 V and its temperature coefficient do
+not depend on them.

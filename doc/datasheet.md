@@ -162,7 +162,7 @@ Rejection of supply ripple at vref, output filter included, is shown below again
 
 ## 10 Start-up
 
-VREF after vdd ramps from 0 to 3.0 V in 10 us is shown below at the three corners (extracted, startup bench of the CI run), with the model's start-up dashed. Both loops leave their zero-current states within a few microseconds of the ramp's end (the model bench's block runs give 0.85 us at tt, 3.84 us at slow_cold and none at fast_hot), and the rest of the settling is the output filter's rise through the tap's resistance, the switch tree and Rf. The model draws that rise from its own parameters, taken at 3.6 V, with its level at the run's temperature. Its time to 1 % is 130.2 us at tt, 163.8 us at slow_cold and 102.8 us at fast_hot, 7 to 8 % shorter than the extracted core's 141.6, 177.5 and 110.3 us. The cause of the difference was not traced.
+VREF after vdd ramps from 0 to 3.0 V in 10 us is shown below at the three corners (extracted, startup bench of the CI run), with the model's start-up dashed. Both loops leave their zero-current states within a few microseconds of the ramp's end (the model bench's block runs give 0.85 us at tt, 3.84 us at slow_cold and none at fast_hot), and the rest of the settling is the output filter's rise through the tap's resistance, the switch tree and Rf. The model draws that rise from its own parameters, taken at 3.6 V, with its level at the run's temperature. Its time to 1 % is 130.2 us at tt, 164.3 us at slow_cold and 102.2 us at fast_hot, 7 to 8 % shorter than the extracted core's 141.6, 177.5 and 110.3 us. The cause of the difference was not traced.
 
 ![Start-up](startup.png)
 
