@@ -3,11 +3,11 @@
 # ==============================================================================
 
 CONFIG   := signoff/bravtr.toml
-BENCHES  := vref tc trim line psrr ripple startup idd tc_rtc loop
+BENCHES  := vref tc trim line psrr ripple ripple_square line_step startup idd tc_rtc loop
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON   ?= python3
 
-.PHONY: all check test signoff layout kit crossings headroom isub nodeset clean
+.PHONY: all check test signoff layout kit crossings headroom isub steps square nodeset clean
 
 # ------------------------------------------------------------------------------
 # Benches at the typical corner
@@ -33,6 +33,7 @@ layout:
 	$(MAGIC) layout/bravtr.tcl > build/layout.log 2>&1 || { cat build/layout.log; exit 1; }
 	@grep "^bravtr:" build/layout.log
 	@test -s build/gds/bravtr.gds
+	@test -s build/lef/bravtr.lef
 
 layout: | build
 
@@ -118,6 +119,16 @@ isub:
 	@for corner in tt slow_cold fast_hot; do \
 	  signoff sim $(CONFIG) headroom --corner $$corner --schematic --at vdd=5.5 || exit 1; \
 	done
+
+# 2.5 V supply steps in 100 ns, 5.5 to 3.0 V and back, extracted
+STEP_FAST := --at vdd=5.5 --at step_v=2.5 --at edge=100n --at first=600u --at hold=600u --at grid=0.05u
+
+steps: layout
+	signoff sim $(CONFIG) line_step_fast --corner tt,slow_cold,fast_hot $(STEP_FAST) --out build/steps -j 3
+
+# square supply ripple at the ends of a buck's switching range, extracted
+square: layout
+	signoff sim $(CONFIG) ripple_square --corner tt,slow_cold,fast_hot --at ripple_freq=300k,3meg --out build/square -j 3
 
 # rerun after any change to the cells
 nodeset:

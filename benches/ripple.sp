@@ -77,23 +77,57 @@ if r2start < 0.5
 end
 
 * ------------------------------------------------------------------------------
+* Trend over the window
+* ------------------------------------------------------------------------------
+* The line fitted over the window is taken out of VREF and vdd before the
+* lock-in, because a ramp over whole cycles leaks into the sine component.
+* VREF still settles by about 0.9 mV/us there at slow_cold, and the sine
+* itself pulls VREF's mean down by about 0.13 % over the following 100 us, so
+* a later window would not be free of drift either. Taking out the mean also
+* keeps the integration error of 0.8 V times the sine, on an uneven time grid,
+* out of the figure.
+let span = 20u
+let middle = 130u
+let lever_square = span^3 / 12
+let unset = 1e30
+let vref_area = unset
+let vref_moment = unset
+let vdd_area = unset
+let vdd_moment = unset
+let vref_lever = v(vref) * (time - middle)
+let vdd_lever = v(vdd) * (time - middle)
+meas tran vref_area   integ v(vref)    from=120u to=140u
+meas tran vref_moment integ vref_lever from=120u to=140u
+meas tran vdd_area    integ v(vdd)     from=120u to=140u
+meas tran vdd_moment  integ vdd_lever  from=120u to=140u
+let vref_rest = v(vref) - vref_area / span - vref_moment / lever_square * (time - middle)
+let vdd_rest = v(vdd) - vdd_area / span - vdd_moment / lever_square * (time - middle)
+
+* ------------------------------------------------------------------------------
 * 1 MHz component over 20 whole cycles
 * ------------------------------------------------------------------------------
 let phase = 2 * pi * 1e6 * (time - 100u)
-let out_sin = v(vref) * sin(phase)
-let out_cos = v(vref) * cos(phase)
-let in_sin  = v(vdd) * sin(phase)
-let in_cos  = v(vdd) * cos(phase)
-let osin = 0
-let ocos = 0
-let isin = 0
-let icos = 0
+let out_sin = vref_rest * sin(phase)
+let out_cos = vref_rest * cos(phase)
+let in_sin  = vdd_rest * sin(phase)
+let in_cos  = vdd_rest * cos(phase)
+let osin = unset
+let ocos = unset
+let isin = unset
+let icos = unset
 meas tran osin integ out_sin from=120u to=140u
 meas tran ocos integ out_cos from=120u to=140u
 meas tran isin integ in_sin  from=120u to=140u
 meas tran icos integ in_cos  from=120u to=140u
-let out_amp = 2 / 20u * sqrt(osin^2 + ocos^2)
-let in_amp  = 2 / 20u * sqrt(isin^2 + icos^2)
+
+* A measure that failed keeps its preset value.
+foreach measured vref_area vref_moment vdd_area vdd_moment osin ocos isin icos
+  if abs($measured) > 1
+    set live = 0
+  end
+end
+let out_amp = 2 / span * sqrt(osin^2 + ocos^2)
+let in_amp  = 2 / span * sqrt(isin^2 + icos^2)
 if in_amp < 0.05
   set live = 0
   let in_amp = 1
@@ -107,7 +141,7 @@ let rej = 20 * log10(in_amp / out_amp)
 if $live = 1
   echo "rej_1meg_db = $&rej"
 else
-  echo "no figure: VREF $&vstart V before the sine, or no sine at vdd"
+  echo "no figure: VREF $&vstart V before the sine, no sine at vdd, or a failed measure"
 end
 .endc
 .end

@@ -44,11 +44,13 @@ proc top::join {from to net x} {
     rect metal3 [expr {$x - 0.5}] [expr {$ty - 0.5}] $tx2 [expr {$ty + 0.5}]
 }
 
-proc top::pin {net x1 y1 x2 y2 index} {
+proc top::pin {net x1 y1 x2 y2 index class use} {
     rect metal3 $x1 $y1 $x2 $y2
     box [q $x1]um [q $y1]um [q $x2]um [q $y2]um
     label $net c metal3
     port make $index
+    port class $class
+    port use $use
 }
 
 # ------------------------------------------------------------------------------
@@ -116,12 +118,12 @@ top::join ptat_piece out_piece tap31 [expr {$gap_x + 6.0}]
 # ------------------------------------------------------------------------------
 # Pins
 # ------------------------------------------------------------------------------
-top::pin vdd 0 $bus_low 4.0 $bus_high 1
-top::pin vss 0 0 4.0 $vss_top 2
+top::pin vdd 0 $bus_low 4.0 $bus_high 1 inout power
+top::pin vss 0 0 4.0 $vss_top 2 inout ground
 set index 3
-foreach net {trim4 trim3 trim2 trim1 trim0 vref} {
+foreach {net class} {trim4 input trim3 input trim2 input trim1 input trim0 input vref output} {
     lassign [top::where out_piece $net] x1 y1 x2 y2
-    top::pin $net $x1 $y1 [expr {$x2 + 4.0}] $y2 $index
+    top::pin $net $x1 $y1 [expr {$x2 + 4.0}] $y2 $index $class signal
     incr index
 }
 
@@ -134,4 +136,9 @@ select top cell
 puts "bravtr: [top::q $width] um by [top::q $bus_high] um"
 file mkdir build/gds
 gds write build/gds/bravtr.gds
+
+# Only the labelled pads are written as pins, and the rest of each net goes
+# under OBS. Without -pinonly Magic makes a net's whole tree its PIN, wells too.
+file mkdir build/lef
+lef write build/lef/bravtr.lef -pinonly
 quit -noprompt
