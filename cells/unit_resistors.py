@@ -16,8 +16,8 @@ END = "* ---- end of generated section ----"
 
 MODEL = "sky130_fd_pr__res_xhigh_po_1p41"
 UNIT_LENGTH = 10.8       # about 16 kohm
-R1_UNITS = 7
-R2_UNITS = 72
+R1_UNITS = 5
+R2_UNITS = 70
 
 # (cell file, name, top net, bottom net, count, node prefix)
 CHAINS = [

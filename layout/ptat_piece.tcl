@@ -452,7 +452,7 @@ proc draw_ptat_piece {} {
             set name $array($row,$column)
             switch -glob $name {
                 xm2   { ptat::wire $name $channel p2 pg vdd vdd }
-                xm1_* { ptat::wire $name $channel p1 pg src1 src1 }
+                xm1_* { ptat::wire $name $channel p1 pg src1 vdd }
                 default { ptat::wire $name $channel vdd vdd vdd vdd }
             }
         }
