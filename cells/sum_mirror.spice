@@ -20,17 +20,23 @@ XM10a2 xs        vtp_cas   vtp_x     vss sky130_fd_pr__nfet_g5v0d10v5 w=8  l=2  
 * ------------------------------------------------------------------------------
 * High-voltage cascode
 * ------------------------------------------------------------------------------
-* XM17 holds xs about 2 V below vdd, so the copies' cascodes never see more
-* than about 3 V. At 5.5 V their impact-ionisation current would otherwise
-* reach 13 nA, 1.4 % of the sum.
+* XM17 shares the drop from sum to the copies with their cascodes, about 2 V
+* each at 5.5 V, so that no NMOS in the summing branch adds impact-ionisation
+* current to the sum. Its gate hvb is the 0.6 vdd tap of the hvc divider,
+* filtered by XCH1, so xs stays still against vss above about 30 kHz and its
+* capacitance carries no ripple current into the summing diode.
 XM17   sum       hvb       xs        vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2  nf=2 ad=5.8  as=11.6 pd=43.16 ps=86.32 $ wide, VGS near VT
-XM15   hvb       hvb       vdd       vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=2  nf=2 ad=5.8  as=11.6 pd=43.16 ps=86.32 $ VSG near |VTP|
-XM16a  hvb       vtp_cas   hv_x      vss sky130_fd_pr__nfet_g5v0d10v5 w=8  l=2  nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ cascode unit
-XM16   hv_x      vtp_gate  vss       vss sky130_fd_pr__nfet_g5v0d10v5 w=8  l=17 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ one VTP unit, 0.25 uA
+XCH1   hvb       vss           sky130_fd_pr__cap_mim_m3_1   w=30 l=30 $ 1.8 pF, 33 kHz with the divider
 
 * ------------------------------------------------------------------------------
 * Summing PMOS mirror
 * ------------------------------------------------------------------------------
+* XCS1 to XCS3 hold the summing gate to vdd above about 300 kHz, where the
+* diode alone no longer follows the supply. Both mirror halves share the gate,
+* so fast edges do not rectify between them.
+XCS1   sum       vdd           sky130_fd_pr__cap_mim_m3_1   w=30 l=30 $ 3 x 1.8 pF
+XCS2   sum       vdd           sky130_fd_pr__cap_mim_m3_1   w=30 l=30
+XCS3   sum       vdd           sky130_fd_pr__cap_mim_m3_1   w=30 l=30
 XM11   diode_x   sum       vdd       vdd sky130_fd_pr__pfet_g5v0d10v5 w=16 l=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 256 um2 for matching
 XM11a  casc_x    pcas      diode_x   vdd sky130_fd_pr__pfet_g5v0d10v5 w=32 l=4  nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ L=4, the L=2 bin gives 0.3 uA isub at ss, -40 C
 XM11b  sum       pcas2     casc_x    vdd sky130_fd_pr__pfet_g5v0d10v5 w=32 l=8  nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ matches M12b
@@ -44,12 +50,13 @@ XM12b  out_z     pcas2     out_y     vdd   sky130_fd_pr__pfet_g5v0d10v5 w=32 l=8
 XM12c  tap31     hvc       out_z     out_z sky130_fd_pr__pfet_g5v0d10v5 w=32 l=8  nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ own well, no body effect at 3.0 V
 
 * hvc sits at 0.3 vdd: low enough at 3.0 V to keep XM12b saturated, high
-* enough at 5.5 V to split the drop evenly. 10 x 1.1 Mohm, 0.33 uA at 3.6 V.
+* enough at 5.5 V to split the drop evenly. hvb, the gate of XM17, is the 0.6
+* vdd tap. 10 x 1.1 Mohm, 0.33 uA at 3.6 V.
 XRD1   vdd       hvc_1     vss sky130_fd_pr__res_xhigh_po_0p35 l=150
 XRD2   hvc_1     hvc_2     vss sky130_fd_pr__res_xhigh_po_0p35 l=150
 XRD3   hvc_2     hvc_3     vss sky130_fd_pr__res_xhigh_po_0p35 l=150
-XRD4   hvc_3     hvc_4     vss sky130_fd_pr__res_xhigh_po_0p35 l=150
-XRD5   hvc_4     hvc_5     vss sky130_fd_pr__res_xhigh_po_0p35 l=150
+XRD4   hvc_3     hvb       vss sky130_fd_pr__res_xhigh_po_0p35 l=150
+XRD5   hvb       hvc_5     vss sky130_fd_pr__res_xhigh_po_0p35 l=150
 XRD6   hvc_5     hvc_6     vss sky130_fd_pr__res_xhigh_po_0p35 l=150
 XRD7   hvc_6     hvc       vss sky130_fd_pr__res_xhigh_po_0p35 l=150
 XRD8   hvc       hvc_8     vss sky130_fd_pr__res_xhigh_po_0p35 l=150

@@ -105,12 +105,63 @@ foreach piece {vtp_piece ptat_piece out_piece} {
 # ------------------------------------------------------------------------------
 # Signals between pieces
 # ------------------------------------------------------------------------------
-# In the left gap src1 takes the leftmost track and xs the rightmost, so no
-# two of the three wires cross.
+# In the left gap src1 takes the leftmost track and xs the rightmost, so the
+# two wires do not cross.
 set gap_x [lindex $piece_port(vtp_piece,vss) 2]
 top::join vtp_piece ptat_piece src1 [expr {$gap_x + 3.0}]
-top::join vtp_piece ptat_piece hvb  [expr {$gap_x + 6.5}]
 top::join vtp_piece ptat_piece xs   [expr {$gap_x + 10.0}]
+
+# ------------------------------------------------------------------------------
+# Summing and PTAT gate capacitors
+# ------------------------------------------------------------------------------
+# XCP (pg) and XCS1 to XCS3 (sum) stand in two rows above vtp_piece, between
+# its middle and right vdd risers, with their bottom plates tied to the right
+# riser. pg and sum leave ptat_piece on metal4, over the gap and the riser.
+proc top::mim {name x y} {
+    box [q [expr {$x - 15.93}]]um [q [expr {$y - 15.2}]]um [q [expr {$x - 15.93}]]um [q [expr {$y - 15.2}]]um
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w 30 l 30
+}
+
+proc top::via3 {x y} {
+    rect metal3 [expr {$x - 0.4}] [expr {$y - 0.4}] [expr {$x + 0.4}] [expr {$y + 0.4}]
+    rect metal4 [expr {$x - 0.4}] [expr {$y - 0.4}] [expr {$x + 0.4}] [expr {$y + 0.4}]
+    rect via3   [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+}
+
+set riser [expr {$gap_x - 6.0}]
+set cap_east [expr {$riser - 21.0}]
+set cap_west [expr {$cap_east - 33.0}]
+set cap_low  146.0
+set cap_high [expr {$cap_low + 32.5}]
+top::mim xcs1 $cap_east $cap_low
+top::mim xcp  $cap_west $cap_low
+top::mim xcs2 $cap_east $cap_high
+top::mim xcs3 $cap_west $cap_high
+
+# Bottom plates to the riser. Each plate's own metal4 contact strip lies on
+# its east side, so top plates are joined only along the columns and above.
+foreach y [list $cap_low $cap_high] {
+    top::rect metal3 [expr {$cap_west + 15.9}] [expr {$y - 15.2}] [expr {$cap_east - 15.9}] [expr {$y + 15.2}]
+    top::rect metal3 [expr {$cap_east + 15.0}] [expr {$y - 1.0}] [expr {$riser + 0.5}] [expr {$y + 1.0}]
+}
+
+# sum top plates: XCS1 to XCS2 up the east column, XCS3 over the top
+top::rect metal4 [expr {$cap_east - 1.0}] [expr {$cap_low + 14.0}] [expr {$cap_east + 1.0}] [expr {$cap_high - 14.0}]
+set bus [expr {$cap_high + 16.25}]
+foreach x [list $cap_west $cap_east] {
+    top::rect metal4 [expr {$x - 1.0}] [expr {$cap_high + 14.7}] [expr {$x + 1.0}] [expr {$bus + 0.5}]
+}
+top::rect metal4 [expr {$cap_west - 1.0}] [expr {$bus - 0.5}] [expr {$cap_east + 1.0}] [expr {$bus + 0.5}]
+
+# sum and pg from the ptat_piece ports, up into the south edges
+foreach {net x} [list sum $cap_east pg $cap_west] {
+    lassign [top::where ptat_piece $net] x1 y1 x2 y2
+    set y [expr {($y1 + $y2) / 2.0}]
+    set xp [expr {($x1 + $x2) / 2.0}]
+    top::via3 $xp $y
+    top::rect metal4 [expr {$x - 0.5}] [expr {$y - 0.5}] [expr {$xp + 0.4}] [expr {$y + 0.5}]
+    top::rect metal4 [expr {$x - 0.5}] [expr {$y - 0.5}] [expr {$x + 0.5}] [expr {$cap_low - 14.0}]
+}
 
 set gap_x [expr {$top::place(ptat_piece) + [lindex $piece_port(ptat_piece,vss) 2]}]
 top::join ptat_piece out_piece tap31 [expr {$gap_x + 6.0}]

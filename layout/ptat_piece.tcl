@@ -259,7 +259,7 @@ proc draw_ptat_piece {} {
     set rd_pitch 0.83
     set rd_ring 4.475
     set chr [expr {$rd_base + 9.48 + 0.6}]
-    set topr [ptat::channel cr $chr {vss vdd hvc}]
+    set topr [ptat::channel cr $chr {vss vdd hvc hvb}]
 
     # --------------------------------------------------------------------------
     # Row 0, NMOS loop units (W 6 L 20), common centroid
@@ -357,7 +357,6 @@ proc draw_ptat_piece {} {
     set left [expr {[ptat::mos xm12c p 32 8 1 $left $base] + $gap_p}]
     set left [expr {[ptat::mos xm2c p 32 4 1 $left $base] + $gap_p}]
     set left [expr {[ptat::mos xm1c p 32 4 1 $left $base] + $gap_p}]
-    set left [expr {[ptat::mos xm15 p 20 2 2 $left $base] + $gap_p}]
     set left [expr {[ptat::mos xmb p 16 2 2 $left $base] + $gap_p}]
     lappend rights $left
 
@@ -375,7 +374,7 @@ proc draw_ptat_piece {} {
 
     set startup_base $row_base(3)
     set left $side
-    set left [expr {[ptat::mos xmp p 2 10 1 $left $startup_base] + $gap_p}]
+    set left [expr {[ptat::mos xmp p 0.5 10 1 $left $startup_base] + $gap_p}]
     set left [expr {[ptat::mos xms p 8 2 1 $left $startup_base] + $gap_p}]
     set left [expr {[ptat::mos xmi1 p 0.42 4 1 $left $startup_base] + $gap_p}]
     set left [expr {[ptat::mos xmi2 p 0.42 4 1 $left $startup_base] + $gap_p}]
@@ -397,6 +396,23 @@ proc draw_ptat_piece {} {
     ptat::via2 $cs_x [expr {$cs_y - 6.1}]
     ptat::stub $cs_x [expr {$cs_y - 6.1}] c5 vss metal2
     lappend rights [expr {$cs_left + 11.86 + $gap_n}]
+
+    # XCH1 in the corner above the start-up row: top plate (hvb) out through
+    # via3 on its left, bottom plate (vss) below it.
+    set ch_x [expr {$cs_left + 35.0}]
+    set ch_y [expr {$startup_base + 30.0}]
+    box [ptat::snap [expr {$ch_x - 15.93}]]um [ptat::snap [expr {$ch_y - 15.2}]]um \
+        [ptat::snap [expr {$ch_x - 15.93}]]um [ptat::snap [expr {$ch_y - 15.2}]]um
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 xch1 w 30 l 30
+    ptat::rect metal4 [expr {$ch_x - 19.0}] [expr {$ch_y - 0.5}] [expr {$ch_x - 15.3}] [expr {$ch_y + 0.5}]
+    ptat::rect metal3 [expr {$ch_x - 19.0}] [expr {$ch_y - 0.5}] [expr {$ch_x - 17.2}] [expr {$ch_y + 0.5}]
+    ptat::rect via3   [expr {$ch_x - 17.72}] [expr {$ch_y - 0.16}] [expr {$ch_x - 17.4}] [expr {$ch_y + 0.16}]
+    ptat::via2 [expr {$ch_x - 18.6}] $ch_y
+    ptat::stub [expr {$ch_x - 18.6}] $ch_y c4 hvb metal2
+    ptat::rect metal3 [expr {$ch_x - 0.6}] [expr {$ch_y - 16.5}] [expr {$ch_x + 0.6}] [expr {$ch_y - 15.0}]
+    ptat::via2 $ch_x [expr {$ch_y - 16.1}]
+    ptat::stub $ch_x [expr {$ch_y - 16.1}] c5 vss metal2
+    lappend rights [expr {$ch_x + 15.93 + $gap_n}]
     set width [expr {ceil([tcl::mathfunc::max {*}$rights] + $margin)}]
 
     # --------------------------------------------------------------------------
@@ -458,7 +474,7 @@ proc draw_ptat_piece {} {
         }
     }
 
-    # PMOS cascodes, M15 and MB
+    # PMOS cascodes and MB
     ptat::wire xm11a c4 casc_x pcas diode_x vdd
     ptat::wire xm12a c4 out_y pcas out_x vdd
     ptat::wire xm11b c4 sum pcas2 casc_x vdd
@@ -466,7 +482,6 @@ proc draw_ptat_piece {} {
     ptat::wire xm12c c4 tap31 hvc out_z out_z
     ptat::wire xm2c  c4 pg pcp p2 p2
     ptat::wire xm1c  c4 ptat_gate pcp p1 p1
-    ptat::wire xm15  c4 hvb hvb vdd vdd
     ptat::wire xmb   c4 ptat_cas pg vdd vdd
 
     # RC ends and ring tap
@@ -496,6 +511,8 @@ proc draw_ptat_piece {} {
         [expr {$x + 0.9}] [expr {$rd_y + $rd_ring + 0.115}]
     ptat::stub $x [expr {$rd_y - 4.5 * $rd_pitch}] cr vdd
     ptat::stub [expr {$rd_x + $rd_end}] [expr {$rd_y + 1.5 * $rd_pitch}] cr hvc
+    # hvb, RD4 to RD5, beside the vdd stub that rises on the same side
+    ptat::stub [expr {$rd_x - $rd_end + 0.6}] [expr {$rd_y - 1.5 * $rd_pitch}] cr hvb
     ptat::stub [expr {$rd_x + 40.0}] [expr {$rd_y + $rd_ring}] cr vss
 
     # start-up
@@ -549,7 +566,7 @@ proc draw_ptat_piece {} {
         set riser_x [expr {$riser_x + 0.7}]
     }
 
-    foreach {net channel side} {src1 c5 left xs c1 left hvb c4 left tap31 c4 right} {
+    foreach {net channel side} {src1 c5 left xs c1 left pg c4 left sum c4 left tap31 c4 right} {
         set y $chan($channel,$net)
         set x [expr {$side eq "left" ? 1.0 : $width - 1.0}]
         lappend ::ptat::track($channel,$net) $x
@@ -562,7 +579,7 @@ proc draw_ptat_piece {} {
     set port(vss) [list 0 0 $width $strap]
     set port(vdd) [list 0 [expr {$height - $strap}] $width $height]
     set index 1
-    foreach net {vdd vss src1 xs hvb tap31} {
+    foreach net {vdd vss src1 xs pg sum tap31} {
         lassign $port($net) x1 y1 x2 y2
         ptat::rect metal3 $x1 $y1 $x2 $y2
         label $net c metal3

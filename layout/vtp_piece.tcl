@@ -13,14 +13,13 @@ set unit_length  10.8
 # Floorplan
 # ------------------------------------------------------------------------------
 set column_pitch  18.6
-set column_order  {X A B C B D A C A B X}
+set column_order  {X A B C B X A C A B X}
 set unit_pitch    1.89
 
 # channel tracks (centres, um)
 set track(vtp_cas)   24.1
 set track(d5)        26.1
 set track(xs)        27.1
-set track(hvb)       28.1
 set track(su)        29.1
 set track(vtp_gate)  30.1
 set track(g5)        31.1
@@ -198,8 +197,8 @@ proc draw_vtp_piece {} {
     # NMOS mirror array
     # --------------------------------------------------------------------------
     # Each column is a W8 L17 unit with its W8 L2 cascode above it. Order
-    # X A B C B D A C A B X puts the centroid of every device on the middle
-    # column (A = M7, B = M8, C = M10, D = M16, X = dummy).
+    # X A B C B X A C A B X puts the centroid of every device on the middle
+    # column (A = M7, B = M8, C = M10, X = dummy).
     set yl 6.5
     set yk 19.5
     set x0 17.0
@@ -209,10 +208,10 @@ proc draw_vtp_piece {} {
     set width [expr {ceil($ring_right + 2.5)}]
     set height 96.5
 
-    array set unit_name  {A xm7 B xm8 C xm10 D xm16}
-    array set unit_drain {A n7 B n8 C vtp_x D hv_x}
-    array set cas_drain  {A d5 B vtp_gate C xs D hvb}
-    array set count      {A 0 B 0 C 0 D 0}
+    array set unit_name  {A xm7 B xm8 C xm10}
+    array set unit_drain {A n7 B n8 C vtp_x}
+    array set cas_drain  {A d5 B vtp_gate C xs}
+    array set count      {A 0 B 0 C 0}
     set ntrack(n7)    [expr {$yl + 5.8}]
     set ntrack(n8)    [expr {$yl + 6.8}]
     set ntrack(vtp_x) [expr {$yl + 7.8}]
@@ -258,10 +257,8 @@ proc draw_vtp_piece {} {
         foreach offset {-6.0 0.0 6.0} { via1 [expr {$xc+$offset}] [expr {$yl+4.6}] }
         via1 $xk [expr {$yk+4.6}]
         set net $unit_drain($kind)
-        if {$net ne "hv_x"} {
-            via1 [expr {$xc+9.13}] $ntrack($net)
-            lappend span($net) [expr {$xc+9.13}]
-        }
+        via1 [expr {$xc+9.13}] $ntrack($net)
+        lappend span($net) [expr {$xc+9.13}]
         # cascode drain up to its channel track
         set ty $track($cas_drain($kind))
         rect metal1 [expr {$xk-1.63}] [expr {$yk+3.0}] [expr {$xk-1.03}] [expr {$yk+4.0}]
@@ -300,8 +297,7 @@ proc draw_vtp_piece {} {
     foreach net {vtp_cas d5 su vtp_gate g5} {
         rect metal2 8.0 [expr {$track($net)-0.3}] $right_end [expr {$track($net)+0.3}]
     }
-    rect metal2 8.0 [expr {$track(hvb)-0.3}] [expr {$width-0.6}] [expr {$track(hvb)+0.3}]
-    # xs drops below the hvb port before it leaves the piece
+    # xs drops to its port before it leaves the piece
     set xs_port 21.0
     set xj [expr {$width - 3.5}]
     rect metal2 8.0 [expr {$track(xs)-0.3}] [expr {$xj+0.3}] [expr {$track(xs)+0.3}]
@@ -523,8 +519,7 @@ proc draw_vtp_piece {} {
     set piece_port(vtp_piece,vdd) [list 0 [expr {$height-2.0}] $width $height]
 
     via2 [expr {$width-1.0}] $xs_port
-    via2 [expr {$width-1.0}] $track(hvb)
-    foreach {net y} [list src1 $src1_y xs $xs_port hvb $track(hvb)] {
+    foreach {net y} [list src1 $src1_y xs $xs_port] {
         set y0 [expr {$y - 1.0}]
         set y1 [expr {$y + 1.0}]
         rect metal3 [expr {$width-2.0}] $y0 $width $y1
