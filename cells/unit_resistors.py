@@ -19,6 +19,11 @@ UNIT_LENGTH = 10.8       # about 16 kohm
 R1_UNITS = 5
 R2_UNITS = 70
 
+# The row sits in an n-well on vdd. The chain nodes follow vdd, so a body on
+# vss would pull ripple current out of the loop branches. The model's voltage
+# coefficient also depends on the body potential.
+BODY = "vdd"
+
 # (cell file, name, top net, bottom net, count, node prefix)
 CHAINS = [
     ("ptat_source.spice", "XR1", "vdd", "src1", R1_UNITS, "r1_"),
@@ -31,7 +36,7 @@ def chain(name, top, bottom, count, prefix):
     for index in range(1, count + 1):
         upper = top if index == 1 else f"{prefix}{index - 1}"
         lower = bottom if index == count else f"{prefix}{index}"
-        lines.append(f"{name}_{index:<3d} {upper:<8s} {lower:<8s} vss "
+        lines.append(f"{name}_{index:<3d} {upper:<8s} {lower:<8s} {BODY} "
                      f"{MODEL} l={UNIT_LENGTH}")
     return lines
 

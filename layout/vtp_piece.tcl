@@ -327,7 +327,7 @@ proc draw_vtp_piece {} {
     set ms  [rowdev $pfet xms  [expr {[lindex $mi2 1]+2.0}] 24 2 1 $track(g5) $track(su) $track(vdd_top)]
     set mb  [rowdev $pfet xmb  [expr {[lindex $ms 1]+2.0}] 60 2 3 $track(g5) $track(vtp_cas) $track(vdd_top)]
     set m5  [rowdev $pfet xm5  [expr {[lindex $mb 1]+3.0}] 240 2 12 $track(g5) $track(d5) $track(vdd_top)]
-    set m6  [rowdev $pfet xm6  [expr {[lindex $m5 1]+2.0}] 240 4 12 $track(d5) $track(vtp_gate) $track(g5_top)]
+    set m6  [rowdev $pfet xm6  [expr {[lindex $m5 1]+2.0}] 64 4 4 $track(d5) $track(vtp_gate) $track(g5_top)]
 
     # g5 between the two channels, between XMB and M5
     set x [expr {[lindex $mb 1] + 1.5}]
@@ -356,7 +356,9 @@ proc draw_vtp_piece {} {
     # R1 and R2 array
     # --------------------------------------------------------------------------
     # One row of the common unit with a dummy at each end. The R1 units sit
-    # evenly and symmetrically among the R2 units.
+    # evenly and symmetrically among the R2 units. The row sits in an n-well on
+    # vdd, because the chain nodes follow the supply and any capacitance from
+    # them to vss draws ripple current out of the loops.
     set active [expr {$r1_units + $r2_units}]
     set r1_slots {}
     for {set j 0} {$j < $r1_units} {incr j} {
@@ -404,6 +406,8 @@ proc draw_vtp_piece {} {
     }
     set xd0 $xr0
     set xd1 [expr {$xr0 + ($slots-1)*$unit_pitch}]
+
+    # dummies to the ring, on vdd
     foreach y [list $head_top $head_bottom] {
         rect metal1 7.0 [expr {$y-0.5}] [expr {$xd0+0.3}] [expr {$y+0.5}]
         rect metal1 [expr {$xd1-0.3}] [expr {$y-0.5}] $rring_right [expr {$y+0.5}]
@@ -473,12 +477,12 @@ proc draw_vtp_piece {} {
     via2 [expr {$width-1.0}] $yt
     set src1_y $yt
 
-    # ring
+    # n-well and its ring, on the vdd column
     set ring_top [expr {$top + 3.0}]
-    rect pwell 6.5 [expr {$ring_bottom-0.5}] [expr {$rring_right+0.5}] [expr {$ring_top+0.5}]
-    ring psubstratepdiff psubstratepcontact 7.0 $ring_bottom $rring_right $ring_top {left right}
-    rect metal1 1.0 [expr {$yr-0.3}] 7.0 [expr {$yr+0.3}]
-    via1 1.5 $yr
+    rect nwell 6.0 [expr {$ring_bottom-1.0}] [expr {$rring_right+1.0}] [expr {$ring_top+1.0}]
+    ring mvnsubstratendiff mvnsubstratencontact 7.0 $ring_bottom $rring_right $ring_top {left right}
+    rect metal1 3.85 [expr {$yr-0.3}] 7.0 [expr {$yr+0.3}]
+    via1 4.1 $yr
 
     # --------------------------------------------------------------------------
     # Upper channel tracks and the vdd and vss columns
@@ -487,7 +491,7 @@ proc draw_vtp_piece {} {
     rect metal2 8.0 [expr {$track(g5_top)-0.3}] [expr {$exit_x+0.5}] [expr {$track(g5_top)+0.3}]
     rect metal2 3.2 [expr {$track(vdd_top)-0.3}] 5.0 [expr {$height-0.6}]
     via2 4.1 [expr {$height-1.0}]
-    rect metal2 0.6 0.6 2.4 [expr {$yr+0.4}]
+    rect metal2 0.6 0.6 2.4 [expr {$ycs+0.4}]
 
     # --------------------------------------------------------------------------
     # XCC, bottom plate on the vdd strap
@@ -495,7 +499,9 @@ proc draw_vtp_piece {} {
     set xcc [expr {$width - 3.0 - 15.93}]
     set ycc [expr {$height - 1.0 - 15.2}]
     place sky130_fd_pr__cap_mim_m3_1 xcc $xcc $ycc w 30 l 30
-    set xv [expr {[lindex $m6 1] + 2.0}]
+
+    # top plate down to the d5 track, from under the plate
+    set xv [expr {max([lindex $m6 1] + 2.0, $xcc)}]
     while {![clear $xv]} { set xv [expr {$xv + 0.5}] }
     set xstack [expr {$xv - 2.0}]
     set ystack [expr {$ycc - 15.2 - 1.6}]
