@@ -69,13 +69,25 @@ XRC    pcas      pcas2     vss sky130_fd_pr__res_xhigh_po_0p35 l=60  $ about 0.4
 * ------------------------------------------------------------------------------
 * The switch gates are driven from quiet, not vdd, because gates held at vdd
 * couple the supply ripple into the tap. The gates draw no DC current, so
-* quiet sits at vdd and is filtered above about 10 kHz.
-XRQ1   vdd       quiet_1   vss sky130_fd_pr__res_xhigh_po_0p35 l=150 $ 4 x 1.1 Mohm
+* quiet sits at vdd. Two RC stages filter it: alone, the first left the worst
+* ripple rejection near 3 to 10 kHz, where the gate coupling still carried
+* the ripple into the tap.
+XRQ1   vdd       quiet_1   vss sky130_fd_pr__res_xhigh_po_0p35 l=150 $ first stage, 4 x 1.1 Mohm
 XRQ2   quiet_1   quiet_2   vss sky130_fd_pr__res_xhigh_po_0p35 l=150
 XRQ3   quiet_2   quiet_3   vss sky130_fd_pr__res_xhigh_po_0p35 l=150
-XRQ4   quiet_3   quiet     vss sky130_fd_pr__res_xhigh_po_0p35 l=150
-XCQ1   quiet     vss           sky130_fd_pr__cap_mim_m3_1   w=30 l=30 $ 2 x 1.8 pF, 16 us with RQ
-XCQ2   quiet     vss           sky130_fd_pr__cap_mim_m3_1   w=30 l=30
+XRQ4   quiet_3   quiet_mid vss sky130_fd_pr__res_xhigh_po_0p35 l=150
+XCQ1   quiet_mid vss           sky130_fd_pr__cap_mim_m3_1   w=30 l=30 $ 2 x 1.8 pF, 16 us with RQ1 to RQ4, pole near 10 kHz
+XCQ2   quiet_mid vss           sky130_fd_pr__cap_mim_m3_1   w=30 l=30
+XRQ5   quiet_mid quiet_5   vss sky130_fd_pr__res_xhigh_po_0p35 l=150 $ second stage, 8 x 1.1 Mohm
+XRQ6   quiet_5   quiet_6   vss sky130_fd_pr__res_xhigh_po_0p35 l=150
+XRQ7   quiet_6   quiet_7   vss sky130_fd_pr__res_xhigh_po_0p35 l=150
+XRQ8   quiet_7   quiet_8   vss sky130_fd_pr__res_xhigh_po_0p35 l=150
+XRQ9   quiet_8   quiet_9   vss sky130_fd_pr__res_xhigh_po_0p35 l=150
+XRQ10  quiet_9   quiet_10  vss sky130_fd_pr__res_xhigh_po_0p35 l=150
+XRQ11  quiet_10  quiet_11  vss sky130_fd_pr__res_xhigh_po_0p35 l=150
+XRQ12  quiet_11  quiet     vss sky130_fd_pr__res_xhigh_po_0p35 l=150
+XCQ3   quiet     vss           sky130_fd_pr__cap_mim_m3_1   w=30 l=30 $ 2 x 1.8 pF, 32 us with RQ5 to RQ12; the two stages give poles near 3 and 17 kHz
+XCQ4   quiet     vss           sky130_fd_pr__cap_mim_m3_1   w=30 l=30
 
 * ------------------------------------------------------------------------------
 * Trim bit buffers
@@ -162,77 +174,78 @@ XRU31  tap31    tap30    vss sky130_fd_pr__res_xhigh_po_5p73 l=18.18
 * ------------------------------------------------------------------------------
 * Tap tree, trim0 at the first level
 * ------------------------------------------------------------------------------
+* minimum switches, since their gate area couples quiet into the tap
 * level 1, trim0
-XS1_0     level1_0   trim0_bar  tap0       vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XS1_1     level1_0   trim0_buf  tap1       vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XS1_2     level1_1   trim0_bar  tap2       vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XS1_3     level1_1   trim0_buf  tap3       vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XS1_4     level1_2   trim0_bar  tap4       vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XS1_5     level1_2   trim0_buf  tap5       vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XS1_6     level1_3   trim0_bar  tap6       vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XS1_7     level1_3   trim0_buf  tap7       vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XS1_8     level1_4   trim0_bar  tap8       vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XS1_9     level1_4   trim0_buf  tap9       vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XS1_10    level1_5   trim0_bar  tap10      vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XS1_11    level1_5   trim0_buf  tap11      vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XS1_12    level1_6   trim0_bar  tap12      vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XS1_13    level1_6   trim0_buf  tap13      vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XS1_14    level1_7   trim0_bar  tap14      vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XS1_15    level1_7   trim0_buf  tap15      vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XS1_16    level1_8   trim0_bar  tap16      vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XS1_17    level1_8   trim0_buf  tap17      vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XS1_18    level1_9   trim0_bar  tap18      vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XS1_19    level1_9   trim0_buf  tap19      vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XS1_20    level1_10  trim0_bar  tap20      vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XS1_21    level1_10  trim0_buf  tap21      vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XS1_22    level1_11  trim0_bar  tap22      vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XS1_23    level1_11  trim0_buf  tap23      vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XS1_24    level1_12  trim0_bar  tap24      vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XS1_25    level1_12  trim0_buf  tap25      vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XS1_26    level1_13  trim0_bar  tap26      vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XS1_27    level1_13  trim0_buf  tap27      vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XS1_28    level1_14  trim0_bar  tap28      vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XS1_29    level1_14  trim0_buf  tap29      vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XS1_30    level1_15  trim0_bar  tap30      vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XS1_31    level1_15  trim0_buf  tap31      vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XS1_0     level1_0   trim0_bar  tap0       vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XS1_1     level1_0   trim0_buf  tap1       vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XS1_2     level1_1   trim0_bar  tap2       vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XS1_3     level1_1   trim0_buf  tap3       vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XS1_4     level1_2   trim0_bar  tap4       vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XS1_5     level1_2   trim0_buf  tap5       vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XS1_6     level1_3   trim0_bar  tap6       vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XS1_7     level1_3   trim0_buf  tap7       vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XS1_8     level1_4   trim0_bar  tap8       vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XS1_9     level1_4   trim0_buf  tap9       vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XS1_10    level1_5   trim0_bar  tap10      vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XS1_11    level1_5   trim0_buf  tap11      vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XS1_12    level1_6   trim0_bar  tap12      vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XS1_13    level1_6   trim0_buf  tap13      vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XS1_14    level1_7   trim0_bar  tap14      vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XS1_15    level1_7   trim0_buf  tap15      vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XS1_16    level1_8   trim0_bar  tap16      vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XS1_17    level1_8   trim0_buf  tap17      vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XS1_18    level1_9   trim0_bar  tap18      vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XS1_19    level1_9   trim0_buf  tap19      vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XS1_20    level1_10  trim0_bar  tap20      vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XS1_21    level1_10  trim0_buf  tap21      vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XS1_22    level1_11  trim0_bar  tap22      vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XS1_23    level1_11  trim0_buf  tap23      vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XS1_24    level1_12  trim0_bar  tap24      vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XS1_25    level1_12  trim0_buf  tap25      vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XS1_26    level1_13  trim0_bar  tap26      vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XS1_27    level1_13  trim0_buf  tap27      vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XS1_28    level1_14  trim0_bar  tap28      vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XS1_29    level1_14  trim0_buf  tap29      vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XS1_30    level1_15  trim0_bar  tap30      vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XS1_31    level1_15  trim0_buf  tap31      vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * level 2, trim1
-XS2_0     level2_0   trim1_bar  level1_0   vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XS2_1     level2_0   trim1_buf  level1_1   vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XS2_2     level2_1   trim1_bar  level1_2   vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XS2_3     level2_1   trim1_buf  level1_3   vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XS2_4     level2_2   trim1_bar  level1_4   vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XS2_5     level2_2   trim1_buf  level1_5   vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XS2_6     level2_3   trim1_bar  level1_6   vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XS2_7     level2_3   trim1_buf  level1_7   vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XS2_8     level2_4   trim1_bar  level1_8   vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XS2_9     level2_4   trim1_buf  level1_9   vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XS2_10    level2_5   trim1_bar  level1_10  vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XS2_11    level2_5   trim1_buf  level1_11  vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XS2_12    level2_6   trim1_bar  level1_12  vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XS2_13    level2_6   trim1_buf  level1_13  vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XS2_14    level2_7   trim1_bar  level1_14  vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XS2_15    level2_7   trim1_buf  level1_15  vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XS2_0     level2_0   trim1_bar  level1_0   vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XS2_1     level2_0   trim1_buf  level1_1   vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XS2_2     level2_1   trim1_bar  level1_2   vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XS2_3     level2_1   trim1_buf  level1_3   vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XS2_4     level2_2   trim1_bar  level1_4   vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XS2_5     level2_2   trim1_buf  level1_5   vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XS2_6     level2_3   trim1_bar  level1_6   vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XS2_7     level2_3   trim1_buf  level1_7   vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XS2_8     level2_4   trim1_bar  level1_8   vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XS2_9     level2_4   trim1_buf  level1_9   vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XS2_10    level2_5   trim1_bar  level1_10  vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XS2_11    level2_5   trim1_buf  level1_11  vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XS2_12    level2_6   trim1_bar  level1_12  vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XS2_13    level2_6   trim1_buf  level1_13  vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XS2_14    level2_7   trim1_bar  level1_14  vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XS2_15    level2_7   trim1_buf  level1_15  vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * level 3, trim2
-XS3_0     level3_0   trim2_bar  level2_0   vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XS3_1     level3_0   trim2_buf  level2_1   vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XS3_2     level3_1   trim2_bar  level2_2   vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XS3_3     level3_1   trim2_buf  level2_3   vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XS3_4     level3_2   trim2_bar  level2_4   vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XS3_5     level3_2   trim2_buf  level2_5   vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XS3_6     level3_3   trim2_bar  level2_6   vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XS3_7     level3_3   trim2_buf  level2_7   vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XS3_0     level3_0   trim2_bar  level2_0   vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XS3_1     level3_0   trim2_buf  level2_1   vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XS3_2     level3_1   trim2_bar  level2_2   vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XS3_3     level3_1   trim2_buf  level2_3   vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XS3_4     level3_2   trim2_bar  level2_4   vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XS3_5     level3_2   trim2_buf  level2_5   vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XS3_6     level3_3   trim2_bar  level2_6   vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XS3_7     level3_3   trim2_buf  level2_7   vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * level 4, trim3
-XS4_0     level4_0   trim3_bar  level3_0   vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XS4_1     level4_0   trim3_buf  level3_1   vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XS4_2     level4_1   trim3_bar  level3_2   vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XS4_3     level4_1   trim3_buf  level3_3   vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XS4_0     level4_0   trim3_bar  level3_0   vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XS4_1     level4_0   trim3_buf  level3_1   vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XS4_2     level4_1   trim3_bar  level3_2   vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XS4_3     level4_1   trim3_buf  level3_3   vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * level 5, trim4
-XS5_0     vtap       trim4_bar  level4_0   vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XS5_1     vtap       trim4_buf  level4_1   vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XS5_0     vtap       trim4_bar  level4_0   vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XS5_1     vtap       trim4_buf  level4_1   vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * ---- end of generated section ----
 
 .ends sum_mirror

@@ -20,9 +20,11 @@ UNIT_LENGTH = 18.18      # 5.73 um wide, about 6.4 kohm and 104 um2
 BASE_SEGMENTS = 16
 BASE_LENGTH = 127.76     # 16 segments make 111.9 units
 
-# switches
-SWITCH_W = 2
-SWITCH_L = 1
+# switches, the smallest g5v0d10v5 NMOS: the gate area of the switches on the
+# selected path couples the quiet level into the tap, and the tap carries no DC
+# current, so their higher on-resistance only adds to Rf's 0.2 Mohm
+SWITCH_W = 0.42
+SWITCH_L = 0.5
 
 
 def title(text):
@@ -56,6 +58,7 @@ def switch(name, drain, gate, source):
 
 def tree():
     lines = title("Tap tree, trim0 at the first level")
+    lines.append("* minimum switches, since their gate area couples quiet into the tap")
     inputs = [f"tap{index}" for index in range(TAPS)]
     for level in range(1, BITS + 1):
         bit = level - 1

@@ -156,15 +156,29 @@ proc out_piece::draw {} {
     set trim_dy 2.6
     set quiet_y [expr {$trim_y0 + 5 * $trim_dy}]
 
+    # ----- second quiet stage, eight rows above the band
+    set rs_x0   8.5
+    set rs_y0   [expr {$quiet_y + 1.2}]
+    set mid_y   [expr {$rs_y0 + 8 * 1.48 + 1.0}]
+
     # ----- outline
     set width   436.0
-    set height  [expr {$quiet_y + 5.0}]
+    set height  [expr {$mid_y + 4.5}]
 
     # ----- filter capacitor grid
     set cf_x0   349.0
     set cf_y0   21.2
     set cap_dx  33.0
     set cap_dy  32.5
+
+    # ----- quiet capacitors, one row inside the ladder ring
+    set cq_x0   78.0
+    set cq_y    [expr {$lr_y1 - 21.3}]
+    set cq_bus  [expr {$cq_y + 16.25}]
+
+    # ----- vtap passes below and right of the quiet capacitors
+    set vtap_turn [expr {$cq_y - 31.0}]
+    set vtap_rx   [expr {$cq_x0 + 3 * $cap_dx + 26.0}]
 
     # ==========================================================================
     # Supply straps
@@ -250,6 +264,9 @@ proc out_piece::draw {} {
     # ==========================================================================
     # Level L selects on trim(L-1); its bar and buf buses run left to the feed
     # lines, which come down from the buffers past the left end of the tree.
+    # The switches are W 0.42 um, L 0.5 um: source 0.395 um left of the centre,
+    # drain 0.395 um right, gate contact 0.485 um above, ring 1.175 um below.
+    # The drain steps out 0.5 um on metal1, clear of the gate riser.
     for {set i 0} {$i < 32} {incr i} {
         set in_x($i) $tap_x($i)
         set in_y($i) $tap_y($i)
@@ -262,24 +279,25 @@ proc out_piece::draw {} {
         set merge_y [expr {$cy + 4.2}]
         set right   0.0
         for {set i 0} {$i < $count} {incr i} {
-            set cx [expr {$in_x($i) + 0.645}]
+            set cx [expr {$in_x($i) + 0.395}]
             device sky130_fd_pr__nfet_g5v0d10v5 XS${level}_$i \
-                [expr {$cx - 1.315}] [expr {$cy - 1.965}] w 2 l 1 nf 1 guard 1
+                [expr {$cx - 1.065}] [expr {$cy - 1.175}] w 0.42 l 0.5 nf 1 guard 1
 
             # source from below
-            via1 $in_x($i) [expr {$cy - 0.6}]
-            vwire metal2 $in_x($i) $in_y($i) [expr {$cy - 0.6}] 0.32
+            via1 $in_x($i) $cy
+            vwire metal2 $in_x($i) $in_y($i) $cy 0.32
 
             # gate to its bus
             set gate_y [expr {$i % 2 ? $buf_y : $bar_y}]
-            via1 $cx [expr {$cy + 1.275}]
-            vwire metal2 $cx [expr {$cy + 1.275}] $gate_y 0.32
+            via1 $cx [expr {$cy + 0.485}]
+            vwire metal2 $cx [expr {$cy + 0.485}] $gate_y 0.32
             via1 $cx $gate_y
 
             # drain to the merge
-            set drain_x($i) [expr {$cx + 0.645}]
-            via1 $drain_x($i) [expr {$cy + 0.6}]
-            vwire metal2 $drain_x($i) [expr {$cy + 0.6}] $merge_y 0.32
+            set drain_x($i) [expr {$cx + 0.895}]
+            hwire metal1 [expr {$cx + 0.395}] $drain_x($i) $cy 0.32
+            via1 $drain_x($i) $cy
+            vwire metal2 $drain_x($i) $cy $merge_y 0.32
             via1 $drain_x($i) $merge_y
             if {$cx + 1.5 > $right} { set right [expr {$cx + 1.5}] }
         }
@@ -312,12 +330,18 @@ proc out_piece::draw {} {
         set feed(trim${bit}_buf) $feed_buf
 
         # ring straps to the ladder ring
-        hwire locali $ring_lx $right [expr {$cy - 1.965}] 0.17
+        hwire locali $ring_lx $right [expr {$cy - 1.175}] 0.17
         set count $next
     }
+    # vtap rises to below the quiet capacitors, turns right under them and
+    # climbs past their right end to the band, so no quiet wire crosses it.
     set vtap_x $in_x(0)
-    vwire metal2 $vtap_x $in_y(0) $vtap_y 0.32
-    via1 $vtap_x $vtap_y
+    vwire metal2 $vtap_x $in_y(0) $vtap_turn 0.32
+    via1 $vtap_x $vtap_turn
+    hwire metal1 [expr {$vtap_x - 0.16}] [expr {$vtap_rx + 0.16}] $vtap_turn 0.32
+    via1 $vtap_rx $vtap_turn
+    vwire metal2 $vtap_rx $vtap_turn $vtap_y 0.32
+    via1 $vtap_rx $vtap_y
 
     # ==========================================================================
     # Trim buffers
@@ -386,7 +410,11 @@ proc out_piece::draw {} {
     # Quiet gate level
     # ==========================================================================
     # RQ1 to RQ4 stand in a row at the left edge. RQ1 takes vdd and RQ4 gives
-    # quiet, both at the top end.
+    # quiet_mid, both at the top end. RQ5 to RQ12 lie in eight rows above the
+    # trim band, RQ5 at the top, so quiet_mid enters and quiet leaves at their
+    # left end. CQ3 and CQ4 on quiet stand next to the buffers, CQ1 and CQ2 on
+    # quiet_mid to their right; quiet_mid runs above the rows and comes down
+    # past their right end. Neither crosses vtap, a tap or the filter.
     set rq_x0 0.9
     set rq_y0 6.5
     for {set n 0} {$n < 4} {incr n} {
@@ -409,41 +437,74 @@ proc out_piece::draw {} {
     via1 $rq_cx(0) [expr {$height - 1.5}]
     via2 $rq_cx(0) [expr {$height - 1.5}]
 
-    # quiet to the PMOS rings and CQ
+    # ----- RQ5 to RQ12, row r holds RQ(12 - r)
+    # The generator leaves the new cell selected, and clockwise turns it about
+    # its lower left corner, so each row's fixed box starts at (rs_x0, y).
+    for {set r 0} {$r < 8} {incr r} {
+        device sky130_fd_pr__res_xhigh_po_0p35 XRQ[expr {12 - $r}] \
+            $rs_x0 [expr {$rs_y0 + $r * 1.48}] l 150 guard 1
+        clockwise 90
+        set rs_cy($r) [expr {$rs_y0 + $r * 1.48 + 0.74}]
+    }
+    set rs_l [expr {$rs_x0 + 1.6475}]
+    set rs_r [expr {$rs_x0 + 153.6425}]
+    for {set r 0} {$r < 7} {incr r} {
+        set x [expr {$r % 2 ? $rs_l : $rs_r}]
+        rect metal1 [expr {$x - 1.05}] [expr {$rs_cy($r) - 0.125}] \
+            [expr {$x + 1.05}] [expr {$rs_cy([expr {$r + 1}]) + 0.125}]
+    }
+    # their ring to the ring of RQ1 to RQ4, which is tied to vss
+    hwire locali [expr {$rq_x0 + 4 * 1.48}] $rs_x0 [expr {$rs_y0 + 1.48}] 0.17
+
+    # ----- quiet from RQ12 to the PMOS rings and down to CQ3 and CQ4
     set quiet_x [expr {$last + 1.315 + 2.5}]
-    via1 $rq_cx(3) $rq_top
-    vwire metal2 $rq_cx(3) $rq_top $quiet_y 0.32
-    hwire metal2 [expr {$rq_cx(3) - 0.16}] [expr {$quiet_x + 0.16}] $quiet_y 0.32
+    via1 $rs_l $rs_cy(0)
+    vwire metal2 $rs_l $quiet_y $rs_cy(0) 0.32
+    hwire metal2 [expr {$rs_l - 0.16}] [expr {$quiet_x + 0.16}] $quiet_y 0.32
     vwire metal2 $quiet_x $prow $quiet_y 0.32
     hwire locali [expr {$last + 1.3}] $quiet_x $prow 0.17
     mcon $quiet_x $prow
     via1 $quiet_x $prow
 
-    # ----- CQ1 and CQ2 beside the vtap riser
-    set cq_x0 [expr {$vtap_x + 19.0}]
-    set cq_y  [expr {$lr_y1 - 21.3}]
-    device sky130_fd_pr__cap_mim_m3_1 XCQ1 [expr {$cq_x0 - 15.93}] [expr {$cq_y - 15.2}] w 30 l 30
-    device sky130_fd_pr__cap_mim_m3_1 XCQ2 [expr {$cq_x0 + $cap_dx - 15.93}] [expr {$cq_y - 15.2}] w 30 l 30
-    rect metal3 [expr {$cq_x0 + 15.9}] [expr {$cq_y - 15.2}] [expr {$cq_x0 + $cap_dx - 15.9}] [expr {$cq_y + 15.2}]
-    set cq_bus [expr {$cq_y + 16.25}]
-    foreach cx [list $cq_x0 [expr {$cq_x0 + $cap_dx}]] {
-        rect metal4 [expr {$cx - 3.0}] [expr {$cq_y + 14.7}] [expr {$cx + 3.0}] $cq_bus
-    }
-    # Keep the quiet via stack 1.34 um from the MIM layer (capm.11).
-    set cq_drop [expr {$cq_x0 - 17.8}]
-    hwire metal4 [expr {$cq_drop - 0.25}] [expr {$cq_x0 + $cap_dx + 3.0}] $cq_bus 1.0
-    via3 $cq_drop $cq_bus
-    via2 $cq_drop $cq_bus
-    via1 $cq_drop $cq_bus
-    via1 $quiet_x $cq_bus
-    hwire metal1 $quiet_x $cq_drop $cq_bus 0.32
+    # ----- quiet_mid from RQ4 to RQ5 and over the rows to CQ1 and CQ2
+    set mid_x [expr {$cq_x0 + 3 * $cap_dx}]
+    via1 $rq_cx(3) $rq_top
+    vwire metal2 $rq_cx(3) $rq_top $mid_y 0.32
+    via1 $rs_l $rs_cy(7)
+    vwire metal2 $rs_l $rs_cy(7) $mid_y 0.32
+    hwire metal2 [expr {$rq_cx(3) - 0.16}] [expr {$mid_x + 0.16}] $mid_y 0.32
+    set mid_via [expr {$cq_bus + 1.8}]
+    vwire metal2 $mid_x $mid_via $mid_y 0.32
 
-    # bottom plates to the ladder ring
-    set cq_gap [expr {$cq_x0 + $cap_dx / 2.0}]
-    via2 $cq_gap [expr {$cq_y + 13.0}]
-    via1 $cq_gap [expr {$cq_y + 13.0}]
-    vwire metal1 $cq_gap [expr {$cq_y + 13.0}] $ring_hi 0.4
-    mcon $cq_gap $ring_hi
+    # ----- CQ3, CQ4, CQ1, CQ2 from the left, bottom plates joined on metal3
+    foreach name {XCQ3 XCQ4 XCQ1 XCQ2} n {0 1 2 3} {
+        set cx [expr {$cq_x0 + $n * $cap_dx}]
+        device sky130_fd_pr__cap_mim_m3_1 $name [expr {$cx - 15.93}] [expr {$cq_y - 15.2}] w 30 l 30
+        rect metal4 [expr {$cx - 3.0}] [expr {$cq_y + 14.7}] [expr {$cx + 3.0}] $cq_bus
+        if {$n < 3} {
+            rect metal3 [expr {$cx + 15.9}] [expr {$cq_y - 15.2}] [expr {$cx + $cap_dx - 15.9}] [expr {$cq_y + 15.2}]
+        }
+    }
+
+    # quiet bus, from the quiet riser; the via stack stands 4 um from CQ3
+    hwire metal4 [expr {$quiet_x - 0.25}] [expr {$cq_x0 + $cap_dx + 3.0}] $cq_bus 1.0
+    via2 $quiet_x $cq_bus
+    via3 $quiet_x $cq_bus
+
+    # quiet_mid bus, its via stack 2.8 um above the capm of CQ2
+    hwire metal4 [expr {$cq_x0 + 2 * $cap_dx - 3.0}] [expr {$mid_x + 3.0}] $cq_bus 1.0
+    vwire metal4 $mid_x $cq_bus $mid_via 1.0
+    via3 $mid_x $mid_via
+    via2 $mid_x $mid_via
+
+    # bottom plates to the ladder ring, in the gaps of each pair
+    foreach n {0 2} {
+        set gap [expr {$cq_x0 + ($n + 0.5) * $cap_dx}]
+        via2 $gap [expr {$cq_y + 13.0}]
+        via1 $gap [expr {$cq_y + 13.0}]
+        vwire metal1 $gap [expr {$cq_y + 13.0}] $ring_hi 0.4
+        mcon $gap $ring_hi
+    }
 
     # ==========================================================================
     # Trim inputs
@@ -534,7 +595,7 @@ proc out_piece::draw {} {
     hwire locali [expr {$rf_cx(3) + 0.91}] [expr {$cr_x1 - 0.145}] $rf_cy 0.17
 
     # vtap in at RF1, vref out of RF4
-    hwire metal1 [expr {$vtap_x - 0.16}] [expr {$rf_cx(0) + 0.16}] $vtap_y 0.32
+    hwire metal1 [expr {$vtap_rx - 0.16}] [expr {$rf_cx(0) + 0.16}] $vtap_y 0.32
     via1 $rf_cx(0) $vtap_y
     vwire metal2 $rf_cx(0) $rf_top $vtap_y 0.32
     via1 $rf_cx(0) $rf_top
