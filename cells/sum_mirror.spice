@@ -128,55 +128,55 @@ XB0n   trim0_buf trim0_bar vss       vss   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 
 * R3 ladder, Rbase plus 31 units
 * ------------------------------------------------------------------------------
 * Rbase in segments of the unit width, tap0 at its top
-XRB1   tap0     base1    vss sky130_fd_pr__res_xhigh_po_5p73 l=127.76
-XRB2   base1    base2    vss sky130_fd_pr__res_xhigh_po_5p73 l=127.76
-XRB3   base2    base3    vss sky130_fd_pr__res_xhigh_po_5p73 l=127.76
-XRB4   base3    base4    vss sky130_fd_pr__res_xhigh_po_5p73 l=127.76
-XRB5   base4    base5    vss sky130_fd_pr__res_xhigh_po_5p73 l=127.76
-XRB6   base5    base6    vss sky130_fd_pr__res_xhigh_po_5p73 l=127.76
-XRB7   base6    base7    vss sky130_fd_pr__res_xhigh_po_5p73 l=127.76
-XRB8   base7    base8    vss sky130_fd_pr__res_xhigh_po_5p73 l=127.76
-XRB9   base8    base9    vss sky130_fd_pr__res_xhigh_po_5p73 l=127.76
-XRB10  base9    base10   vss sky130_fd_pr__res_xhigh_po_5p73 l=127.76
-XRB11  base10   base11   vss sky130_fd_pr__res_xhigh_po_5p73 l=127.76
-XRB12  base11   base12   vss sky130_fd_pr__res_xhigh_po_5p73 l=127.76
-XRB13  base12   base13   vss sky130_fd_pr__res_xhigh_po_5p73 l=127.76
-XRB14  base13   base14   vss sky130_fd_pr__res_xhigh_po_5p73 l=127.76
-XRB15  base14   base15   vss sky130_fd_pr__res_xhigh_po_5p73 l=127.76
-XRB16  base15   vss      vss sky130_fd_pr__res_xhigh_po_5p73 l=127.76
+XRB1   tap0     base1    vss sky130_fd_pr__res_xhigh_po_5p73 l=123.21
+XRB2   base1    base2    vss sky130_fd_pr__res_xhigh_po_5p73 l=123.21
+XRB3   base2    base3    vss sky130_fd_pr__res_xhigh_po_5p73 l=123.21
+XRB4   base3    base4    vss sky130_fd_pr__res_xhigh_po_5p73 l=123.21
+XRB5   base4    base5    vss sky130_fd_pr__res_xhigh_po_5p73 l=123.21
+XRB6   base5    base6    vss sky130_fd_pr__res_xhigh_po_5p73 l=123.21
+XRB7   base6    base7    vss sky130_fd_pr__res_xhigh_po_5p73 l=123.21
+XRB8   base7    base8    vss sky130_fd_pr__res_xhigh_po_5p73 l=123.21
+XRB9   base8    base9    vss sky130_fd_pr__res_xhigh_po_5p73 l=123.21
+XRB10  base9    base10   vss sky130_fd_pr__res_xhigh_po_5p73 l=123.21
+XRB11  base10   base11   vss sky130_fd_pr__res_xhigh_po_5p73 l=123.21
+XRB12  base11   base12   vss sky130_fd_pr__res_xhigh_po_5p73 l=123.21
+XRB13  base12   base13   vss sky130_fd_pr__res_xhigh_po_5p73 l=123.21
+XRB14  base13   base14   vss sky130_fd_pr__res_xhigh_po_5p73 l=123.21
+XRB15  base14   base15   vss sky130_fd_pr__res_xhigh_po_5p73 l=123.21
+XRB16  base15   vss      vss sky130_fd_pr__res_xhigh_po_5p73 l=123.21
 
 * trim units, tap k sits k units above tap0
-XRU1   tap1     tap0     vss sky130_fd_pr__res_xhigh_po_5p73 l=18.18
-XRU2   tap2     tap1     vss sky130_fd_pr__res_xhigh_po_5p73 l=18.18
-XRU3   tap3     tap2     vss sky130_fd_pr__res_xhigh_po_5p73 l=18.18
-XRU4   tap4     tap3     vss sky130_fd_pr__res_xhigh_po_5p73 l=18.18
-XRU5   tap5     tap4     vss sky130_fd_pr__res_xhigh_po_5p73 l=18.18
-XRU6   tap6     tap5     vss sky130_fd_pr__res_xhigh_po_5p73 l=18.18
-XRU7   tap7     tap6     vss sky130_fd_pr__res_xhigh_po_5p73 l=18.18
-XRU8   tap8     tap7     vss sky130_fd_pr__res_xhigh_po_5p73 l=18.18
-XRU9   tap9     tap8     vss sky130_fd_pr__res_xhigh_po_5p73 l=18.18
-XRU10  tap10    tap9     vss sky130_fd_pr__res_xhigh_po_5p73 l=18.18
-XRU11  tap11    tap10    vss sky130_fd_pr__res_xhigh_po_5p73 l=18.18
-XRU12  tap12    tap11    vss sky130_fd_pr__res_xhigh_po_5p73 l=18.18
-XRU13  tap13    tap12    vss sky130_fd_pr__res_xhigh_po_5p73 l=18.18
-XRU14  tap14    tap13    vss sky130_fd_pr__res_xhigh_po_5p73 l=18.18
-XRU15  tap15    tap14    vss sky130_fd_pr__res_xhigh_po_5p73 l=18.18
-XRU16  tap16    tap15    vss sky130_fd_pr__res_xhigh_po_5p73 l=18.18
-XRU17  tap17    tap16    vss sky130_fd_pr__res_xhigh_po_5p73 l=18.18
-XRU18  tap18    tap17    vss sky130_fd_pr__res_xhigh_po_5p73 l=18.18
-XRU19  tap19    tap18    vss sky130_fd_pr__res_xhigh_po_5p73 l=18.18
-XRU20  tap20    tap19    vss sky130_fd_pr__res_xhigh_po_5p73 l=18.18
-XRU21  tap21    tap20    vss sky130_fd_pr__res_xhigh_po_5p73 l=18.18
-XRU22  tap22    tap21    vss sky130_fd_pr__res_xhigh_po_5p73 l=18.18
-XRU23  tap23    tap22    vss sky130_fd_pr__res_xhigh_po_5p73 l=18.18
-XRU24  tap24    tap23    vss sky130_fd_pr__res_xhigh_po_5p73 l=18.18
-XRU25  tap25    tap24    vss sky130_fd_pr__res_xhigh_po_5p73 l=18.18
-XRU26  tap26    tap25    vss sky130_fd_pr__res_xhigh_po_5p73 l=18.18
-XRU27  tap27    tap26    vss sky130_fd_pr__res_xhigh_po_5p73 l=18.18
-XRU28  tap28    tap27    vss sky130_fd_pr__res_xhigh_po_5p73 l=18.18
-XRU29  tap29    tap28    vss sky130_fd_pr__res_xhigh_po_5p73 l=18.18
-XRU30  tap30    tap29    vss sky130_fd_pr__res_xhigh_po_5p73 l=18.18
-XRU31  tap31    tap30    vss sky130_fd_pr__res_xhigh_po_5p73 l=18.18
+XRU1   tap1     tap0     vss sky130_fd_pr__res_xhigh_po_5p73 l=17.53
+XRU2   tap2     tap1     vss sky130_fd_pr__res_xhigh_po_5p73 l=17.53
+XRU3   tap3     tap2     vss sky130_fd_pr__res_xhigh_po_5p73 l=17.53
+XRU4   tap4     tap3     vss sky130_fd_pr__res_xhigh_po_5p73 l=17.53
+XRU5   tap5     tap4     vss sky130_fd_pr__res_xhigh_po_5p73 l=17.53
+XRU6   tap6     tap5     vss sky130_fd_pr__res_xhigh_po_5p73 l=17.53
+XRU7   tap7     tap6     vss sky130_fd_pr__res_xhigh_po_5p73 l=17.53
+XRU8   tap8     tap7     vss sky130_fd_pr__res_xhigh_po_5p73 l=17.53
+XRU9   tap9     tap8     vss sky130_fd_pr__res_xhigh_po_5p73 l=17.53
+XRU10  tap10    tap9     vss sky130_fd_pr__res_xhigh_po_5p73 l=17.53
+XRU11  tap11    tap10    vss sky130_fd_pr__res_xhigh_po_5p73 l=17.53
+XRU12  tap12    tap11    vss sky130_fd_pr__res_xhigh_po_5p73 l=17.53
+XRU13  tap13    tap12    vss sky130_fd_pr__res_xhigh_po_5p73 l=17.53
+XRU14  tap14    tap13    vss sky130_fd_pr__res_xhigh_po_5p73 l=17.53
+XRU15  tap15    tap14    vss sky130_fd_pr__res_xhigh_po_5p73 l=17.53
+XRU16  tap16    tap15    vss sky130_fd_pr__res_xhigh_po_5p73 l=17.53
+XRU17  tap17    tap16    vss sky130_fd_pr__res_xhigh_po_5p73 l=17.53
+XRU18  tap18    tap17    vss sky130_fd_pr__res_xhigh_po_5p73 l=17.53
+XRU19  tap19    tap18    vss sky130_fd_pr__res_xhigh_po_5p73 l=17.53
+XRU20  tap20    tap19    vss sky130_fd_pr__res_xhigh_po_5p73 l=17.53
+XRU21  tap21    tap20    vss sky130_fd_pr__res_xhigh_po_5p73 l=17.53
+XRU22  tap22    tap21    vss sky130_fd_pr__res_xhigh_po_5p73 l=17.53
+XRU23  tap23    tap22    vss sky130_fd_pr__res_xhigh_po_5p73 l=17.53
+XRU24  tap24    tap23    vss sky130_fd_pr__res_xhigh_po_5p73 l=17.53
+XRU25  tap25    tap24    vss sky130_fd_pr__res_xhigh_po_5p73 l=17.53
+XRU26  tap26    tap25    vss sky130_fd_pr__res_xhigh_po_5p73 l=17.53
+XRU27  tap27    tap26    vss sky130_fd_pr__res_xhigh_po_5p73 l=17.53
+XRU28  tap28    tap27    vss sky130_fd_pr__res_xhigh_po_5p73 l=17.53
+XRU29  tap29    tap28    vss sky130_fd_pr__res_xhigh_po_5p73 l=17.53
+XRU30  tap30    tap29    vss sky130_fd_pr__res_xhigh_po_5p73 l=17.53
+XRU31  tap31    tap30    vss sky130_fd_pr__res_xhigh_po_5p73 l=17.53
 
 * ------------------------------------------------------------------------------
 * Tap tree, trim0 at the first level

@@ -16,9 +16,9 @@ RULE = "* " + "-" * 78
 # ladder
 BITS = 5
 TAPS = 2 ** BITS
-UNIT_LENGTH = 18.18      # 5.73 um wide, about 6.4 kohm and 104 um2
+UNIT_LENGTH = 17.53      # 5.73 um wide, about 6.2 kohm and 100 um2
 BASE_SEGMENTS = 16
-BASE_LENGTH = 127.76     # 16 segments make 111.9 units
+BASE_LENGTH = 123.21     # 16 segments make 111.9 units
 
 # switches, the smallest g5v0d10v5 NMOS: the gate area of the switches on the
 # selected path couples the quiet level into the tap, and the tap carries no DC

@@ -134,7 +134,7 @@ set cap_west [expr {$cap_east - 33.0}]
 set cap_low  146.0
 set cap_high [expr {$cap_low + 32.5}]
 top::mim xcs1 $cap_east $cap_low
-top::mim xcp  $cap_west $cap_low
+top::mim xcp1 $cap_west $cap_low
 top::mim xcs2 $cap_east $cap_high
 top::mim xcs3 $cap_west $cap_high
 
@@ -152,6 +152,24 @@ foreach x [list $cap_west $cap_east] {
     top::rect metal4 [expr {$x - 1.0}] [expr {$cap_high + 14.7}] [expr {$x + 1.0}] [expr {$bus + 0.5}]
 }
 top::rect metal4 [expr {$cap_west - 1.0}] [expr {$bus - 0.5}] [expr {$cap_east + 1.0}] [expr {$bus + 0.5}]
+
+# XCP2 and XCP3 beside them, between the left and middle vdd risers. pg leaves
+# XCP1 by its west edge and enters them from below.
+set riser_mid [expr {$riser - 105.0}]
+set pg_east [expr {$riser_mid - 21.0}]
+set pg_west [expr {$pg_east - 33.0}]
+top::mim xcp2 $pg_east $cap_low
+top::mim xcp3 $pg_west $cap_low
+top::rect metal3 [expr {$pg_west + 15.9}] [expr {$cap_low - 15.2}] [expr {$pg_east - 15.9}] [expr {$cap_low + 15.2}]
+top::rect metal3 [expr {$pg_east + 15.0}] [expr {$cap_low - 1.0}] [expr {$riser_mid + 0.5}] [expr {$cap_low + 1.0}]
+set pg_x [expr {$riser_mid + 12.0}]
+set pg_y [expr {$cap_low - 18.0}]
+top::rect metal4 $pg_x [expr {$cap_low - 0.5}] [expr {$cap_west - 15.3}] [expr {$cap_low + 0.5}]
+top::rect metal4 [expr {$pg_x - 0.5}] $pg_y [expr {$pg_x + 0.5}] [expr {$cap_low + 0.5}]
+top::rect metal4 [expr {$pg_west - 0.5}] [expr {$pg_y - 0.5}] [expr {$pg_x + 0.5}] [expr {$pg_y + 0.5}]
+foreach x [list $pg_west $pg_east] {
+    top::rect metal4 [expr {$x - 0.5}] $pg_y [expr {$x + 0.5}] [expr {$cap_low - 14.0}]
+}
 
 # sum and pg from the ptat_piece ports, up into the south edges
 foreach {net x} [list sum $cap_east pg $cap_west] {

@@ -7,8 +7,8 @@
 # ------------------------------------------------------------------------------
 # VREF centring may move these two, every loop below reads them.
 namespace eval out_piece {
-    variable unit_length   18.18
-    variable base_length   127.76
+    variable unit_length   17.53
+    variable base_length   123.21
 }
 
 # ------------------------------------------------------------------------------
