@@ -5,7 +5,7 @@ ripple: 100 mV, 1 MHz sine on VDD through 1 ohm after a start-up ramp
 
 .param code = 16
 vsup    ramp 0 pwl (0 0 10u {vdd})
-vsine   supply ramp sin (0 0.1 1meg 100u)
+vsine   supply ramp sin (0 0.1 1meg 300u)
 .include benches/fixture.spice
 .include cells/bravtr.spice
 
@@ -33,7 +33,7 @@ foreach step 25n 10n
       stop when v($node) > 6
       stop when v($node) < -0.5
     end
-    tran 5n 140u 0 $step uic
+    tran 5n 340u 0 $step uic
     let top = v(vdd) + 0.5
     set wild = 0
     foreach node vref xdut.xptat.src1 xdut.xvtp.g5 xdut.vtap xdut.xsum.tap31
@@ -56,9 +56,9 @@ let vr2 = v(vdd) - v(xdut.xvtp.g5)
 let vstart = 0
 let r1start = 0
 let r2start = 0
-meas tran vstart  find v(vref) at=99u
-meas tran r1start find vr1 at=99u
-meas tran r2start find vr2 at=99u
+meas tran vstart  find v(vref) at=299u
+meas tran r1start find vr1 at=299u
+meas tran r2start find vr2 at=299u
 set live = 1
 if $wild = 1
   set live = 0
@@ -79,15 +79,14 @@ end
 * ------------------------------------------------------------------------------
 * Trend over the window
 * ------------------------------------------------------------------------------
-* The line fitted over the window is taken out of VREF and vdd before the
-* lock-in, because a ramp over whole cycles leaks into the sine component.
-* VREF still settles by about 0.9 mV/us there at slow_cold, and the sine
-* itself pulls VREF's mean down by about 0.13 % over the following 100 us, so
-* a later window would not be free of drift either. Taking out the mean also
-* keeps the integration error of 0.8 V times the sine, on an uneven time grid,
-* out of the figure.
+* The sine starts at 300 us, after the slowest corner's start-up, because the
+* two-stage quiet level slows the tap tree's rise: at 100 us VREF was still
+* 0.52 V at slow_cold. The line fitted over the window is still taken out of VREF and
+* vdd before the lock-in, because a ramp over whole cycles leaks into the sine
+* component. Taking out the mean also keeps the integration error of 0.8 V
+* times the sine, on an uneven time grid, out of the figure.
 let span = 20u
-let middle = 130u
+let middle = 330u
 let lever_square = span^3 / 12
 let unset = 1e30
 let vref_area = unset
@@ -96,17 +95,17 @@ let vdd_area = unset
 let vdd_moment = unset
 let vref_lever = v(vref) * (time - middle)
 let vdd_lever = v(vdd) * (time - middle)
-meas tran vref_area   integ v(vref)    from=120u to=140u
-meas tran vref_moment integ vref_lever from=120u to=140u
-meas tran vdd_area    integ v(vdd)     from=120u to=140u
-meas tran vdd_moment  integ vdd_lever  from=120u to=140u
+meas tran vref_area   integ v(vref)    from=320u to=340u
+meas tran vref_moment integ vref_lever from=320u to=340u
+meas tran vdd_area    integ v(vdd)     from=320u to=340u
+meas tran vdd_moment  integ vdd_lever  from=320u to=340u
 let vref_rest = v(vref) - vref_area / span - vref_moment / lever_square * (time - middle)
 let vdd_rest = v(vdd) - vdd_area / span - vdd_moment / lever_square * (time - middle)
 
 * ------------------------------------------------------------------------------
 * 1 MHz component over 20 whole cycles
 * ------------------------------------------------------------------------------
-let phase = 2 * pi * 1e6 * (time - 100u)
+let phase = 2 * pi * 1e6 * (time - 300u)
 let out_sin = vref_rest * sin(phase)
 let out_cos = vref_rest * cos(phase)
 let in_sin  = vdd_rest * sin(phase)
@@ -115,10 +114,10 @@ let osin = unset
 let ocos = unset
 let isin = unset
 let icos = unset
-meas tran osin integ out_sin from=120u to=140u
-meas tran ocos integ out_cos from=120u to=140u
-meas tran isin integ in_sin  from=120u to=140u
-meas tran icos integ in_cos  from=120u to=140u
+meas tran osin integ out_sin from=320u to=340u
+meas tran ocos integ out_cos from=320u to=340u
+meas tran isin integ in_sin  from=320u to=340u
+meas tran icos integ in_cos  from=320u to=340u
 
 * A measure that failed keeps its preset value.
 foreach measured vref_area vref_moment vdd_area vdd_moment osin ocos isin icos

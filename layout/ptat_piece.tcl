@@ -374,7 +374,7 @@ proc draw_ptat_piece {} {
 
     set startup_base $row_base(3)
     set left $side
-    set left [expr {[ptat::mos xmp p 0.5 10 1 $left $startup_base] + $gap_p}]
+    set left [expr {[ptat::mos xmp p 2 10 1 $left $startup_base] + $gap_p}]
     set left [expr {[ptat::mos xms p 8 2 1 $left $startup_base] + $gap_p}]
     set left [expr {[ptat::mos xmi1 p 0.42 4 1 $left $startup_base] + $gap_p}]
     set left [expr {[ptat::mos xmi2 p 0.42 4 1 $left $startup_base] + $gap_p}]
