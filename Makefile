@@ -7,7 +7,7 @@ BENCHES  := vref tc trim line psrr ripple ripple_square line_step startup idd tc
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON   ?= python3
 
-.PHONY: all check test signoff layout kit crossings headroom isub steps square nodeset clean
+.PHONY: all check test signoff layout kit crossings headroom isub steps square transfer nodeset clean
 
 # ------------------------------------------------------------------------------
 # Benches at the typical corner
@@ -129,6 +129,12 @@ steps: layout
 # square supply ripple at the ends of a buck's switching range, extracted
 square: layout
 	signoff sim $(CONFIG) ripple_square --corner tt,slow_cold,fast_hot --at ripple_freq=300k,3meg --out build/square -j 3
+
+# supply transfer to the tap and to VREF, and the 1 Hz rejection at fast_hot
+# at 4.0 V as well as at its own 5.5 V, extracted
+transfer: layout
+	signoff sim $(CONFIG) transfer --corner tt,slow_cold,fast_hot --at code=16,31 --out build/transfer -j 3
+	signoff sim $(CONFIG) psrr --corner fast_hot --at vdd=4.0,5.5 --at code=31 --out build/psrr_supply -j 2
 
 # rerun after any change to the cells
 nodeset:
