@@ -2,8 +2,9 @@
 Bravtr design failures and fixes
 ===============================
 
-Each entry is a failure met while building the first transistor cut, with
-its cause and its fix. All were seen on the schematic in ngspice.
+Each entry is a failure met while building, with its cause and its fix.
+Notes 1 to 14 were seen on the schematic in ngspice. From note 15 on, each
+note says whether it was seen on the schematic or on the extracted core.
 
 1. PTAT current moved with the supply
 =====================================
@@ -253,3 +254,96 @@ temperature is now set after the reset, as in the tc bench. The two
 parameters affected were the switch tree's resistance and the supply slope at
 those corners; the model's VREF at 3.6 V and its temperature coefficient do
 not depend on them.
+
+21. M6's well on vdd let its substrate current past R2
+======================================================
+
+To take M6's n-well capacitance off g5, the well was first tied to vdd. On
+the extracted core the rejection from DC to 1 kHz at fast_hot, code 11111,
+fell from 48.6 to 44.8 dB (psrr bench). An operating point of the schematic at
+fast_hot, 5.5 V, read 1.6 nA of impact-ionisation current in M6. With the well
+on g5 that current returns through R2, so the mirror still sees exactly the R2
+current, but with the well on vdd it bypassed R2 and entered the mirror. The
+well went back on g5 and M6 was narrowed from W 240 um to W 64 um, which cut
+the extracted capacitance from g5 to vss from 162 fF to 66 fF.
+
+22. Resistor bodies on vss moved R1 and R2 with the supply
+==========================================================
+
+The kit's res_xhigh_po body depends on the voltage from its ends to its
+substrate terminal. With the R1 and R2 units over p-substrate on vss, that
+voltage followed vdd, and their values moved with the supply. The units now
+lie in an n-well on vdd with their substrate terminal on vdd. On the extracted
+core the line regulation at fast_hot, 125 C, fell from 0.119 to 0.056 %/V
+(line bench), and the capacitance of R2's inner nodes to vss no longer loads
+the nodes behind R2.
+
+23. A filter in one gate of the summing mirror rectified fast ripple
+====================================================================
+
+A trial on an edited copy of the extracted netlist placed 2 Mohm and 2.5 pF
+(ideal elements) between the summing gate and M12's gate only. The worst
+rejection from 1 Hz to 100 MHz rose to 57 dB, but under 200 mV of square
+ripple with 10 ns edges VREF's mean moved by 0.55 % at slow_cold, against
+0.10 % without the filter. M11, the diode, still followed the edges while M12
+saw their filtered mean, so the mirror's two halves no longer had the same
+nonlinear response. With 5 Mohm and 5 pF the start-up also took 285 us to
+1 % at slow_cold. The summing gate is instead held to vdd by 5.4 pF of MIM
+capacitance that both halves share.
+
+24. MIM bottom plate shorted to a top plate by a metal4 bar
+===========================================================
+
+The first bank of summing capacitors joined the top plates of two MIMs that
+stood side by side with a metal4 bar across the gap between them. The kit's
+generator places each cell's bottom-plate contact strip in metal4 on its
+east side, so the bar tied the summing gate to vdd, which LVS reported. The
+top plates are now joined along the columns and over the top of the bank only.
+
+25. A narrower XMP moved the temperature coefficient
+=====================================================
+
+XMP was narrowed to W 0.5 um, which raised M1's VSD at slow_cold, 3.0 V, from
+0.10 to 0.41 V (headroom run of the schematic). On the extracted core the
+temperature coefficient at tt then read 79 ppm/C on ngspice's resistor, 128
+with the kit's combined-library coefficient and 63 with the reference
+library's (make check), so the two restored figures no longer sat on either
+side of the design target of 75 ppm/C. Returning XMP alone to W 2 um
+restored 96, 72 and 36 ppm/C (tc and tc_rtc benches at tt), so the centring
+depends on M1's VSD, and XMP stays at W 2 um.
+
+26. The sine ripple bench started before VREF had settled
+=========================================================
+
+With the quiet level in two stages the tap tree turns on later, and in a CI
+run the ripple bench at slow_cold found VREF at 0.518 V when the sine started
+at 100 us, so it printed no figure. The sine now starts at 300 us and is read
+from 320 to 340 us. The extracted core then reads 64.1 to 65.0 dB at the
+three corners, within 0.4 dB of the AC sweep at 1 MHz.
+
+27. Stale nodesets led the line bench to a false state
+======================================================
+
+After XMP returned to W 2 um, benches/nodeset.spice still held pcp 0.3 V below
+its new value. At tt, 125 C, the line bench's operating point at 5.0 V from
+those nodesets settled with src1 0.86 V above vdd and VREF at 4.09 V, and
+held there through its 300 us transient. The bench's second solution, carried
+from 3.0 V, read 0.795 V, so the bench printed no figure, as it should. The
+nodesets were rewritten with make nodeset, and the line bench then printed
+0.030 %/V at that corner.
+
+
+28. Operating points per trim code settled apart
+================================================
+
+The trim bench solved one operating point per code. After the nodesets were
+rewritten (note 27) a CI run read the step from code 10100 to 10101 at
+fast_hot as 0.835 %, above its 0.8 % limit, and the next step as 0.732 %. A
+300 us transient from each operating point showed that codes 10100 and 10110
+had landed 0.4 mV low, on loop states (0.15 % apart in the voltage across R1)
+that the transient leaves within 200 us, while code 10101 had not. The tree
+carries no DC current, so the bench now holds one state 300 us from its
+operating point and reads every code from the voltage of its tap. It first
+checks at codes 00000, 10000 and 11111 that VREF equals the selected tap
+within 50 uV. The extracted core then reads 0.784 % for every step at the
+three corners.
