@@ -257,3 +257,140 @@ capacitance and simulated by every bench of signoff/bravtr.toml. In the CI
 run signoff/bravtr_core.toml passed DRC (KLayout deck and Magic's full rules),
 LVS, the row vref_core at tt, slow_cold and fast_hot, and its layout fault
 (the drain strap of XM7_2 left out, caught by lvs).
+
+5. The reference beside a switching buck
+========================================
+
+The review of the drawn core (R19 to R27) and of the first buck-ripple
+landing (R28 to R31) was worked on the extracted core. R21 to R25 concern the
+brown-out comparator, which is not built yet and stands in signoff/pending.
+Results are from the extracted core in the CI run of ``signoff run
+signoff/bravtr.toml`` unless another command is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 8 26 36
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, result now
+   * - R19
+     - The sine bench read the start-up drift as ripple.
+     - medium
+     - The sine starts at 300 us and is read from 320 to 340 us, with the
+       window's trend taken out (doc/failures.rst, note 26).
+     - psrr_1m_sine 64.4, 64.1 and 65.0 dB at tt, slow_cold and fast_hot,
+       against psrr_1m 64.2, 64.0 and 64.7 dB by AC sweep, within 0.4 dB.
+   * - R20
+     - The summing mirror carried mid-band ripple into R3: xs followed vdd
+       and the summing gate stopped following it from 100 kHz.
+     - medium
+     - XCS1 to XCS3 (5.4 pF) hold the summing gate to vdd, shared by both
+       halves of the mirror (note 23). XM17's gate is the 0.6 vdd tap of
+       the hvc divider, filtered by XCH1 (1.8 pF), so xs stays still
+       against vss, and XM15, XM16 and XM16a are gone.
+     - psrr_band_50 met, 52.8 dB worst (slow_cold, code 11111). Supply
+       transfer at the tap, tt, code 10000 (``make transfer``): -64.9 dB at
+       1 kHz, -54.9 dB at 10 kHz and -32.5 dB at 500 kHz, against -57, -47
+       and -26 dB at review.
+   * - R21
+     - A brown-out might not re-arm the loops' start-ups.
+     - medium
+     - None in the reference; the comparator's detector and hold re-arm.
+     - Not built: bor_recover belongs to the brown-out comparator
+       (signoff/pending, brownout).
+   * - R22
+     - Release at 3.0 V fails on the untrimmed code at slow_cold.
+     - high
+     - Trim code on the pins from power-up; threshold rows at the trimmed
+       code; bor_release and bor_dip.
+     - Not built (brownout in signoff/pending).
+   * - R23
+     - The reference-valid detector's window is narrow and it had no
+       deglitch.
+     - medium
+     - Detector deglitched and centred in its window.
+     - Not built (brownout in signoff/pending).
+   * - R24
+     - The comparator's input couples vdd into vref.
+     - medium
+     - Input pair in its own n-well; kick measured against a bare bravtr.
+     - Not built (brownout in signoff/pending).
+   * - R25
+     - The brown-out rows would not fit the CI budget.
+     - medium
+     - Threshold rows split into corner rows and sample rows at tt.
+     - Not built (brownout in signoff/pending). CI without them took
+       MAKE_CHECK_TIME s.
+   * - R26
+     - Fast-edged square ripple moved VREF's mean by up to 2 %.
+     - high
+     - M1 in n-wells on vdd and R1 cut from seven units to five (R28); pg
+       held to vdd by XCP1 to XCP3 (5.4 pF); R1 and R2 over an n-well on
+       vdd (R31).
+     - ripple_square met: 0.015, 0.0066 and 0.062 % at tt, slow_cold and
+       fast_hot, 0.17 mV of ripple left on VREF at worst. At 300 kHz and
+       3 MHz (``make square``): -0.013, -0.016 and -0.021 % at 300 kHz
+       and +0.074, +0.099 and -0.054 % at 3 MHz (tt, slow_cold, fast_hot),
+       so at slow_cold and 3 MHz the shift is just inside the 0.1 % that
+       the row holds at 1 MHz; 0.39 mV of ripple left at 300 kHz and
+       0.02 mV at 3 MHz at worst.
+   * - R27
+     - Fast supply steps disturbed VREF.
+     - medium
+     - None needed beyond the ripple repairs.
+     - line_step met: 0.22, 0.23 and 0.27 % at tt, slow_cold and fast_hot.
+       2.5 V steps in 100 ns, 5.5 to 3.0 V and back (``make steps``):
+       VREF moved by 2.5, 2.7 and 2.7 % on the step down and by 7.5, 6.5
+       and 9.1 % on the step back up (tt, slow_cold, fast_hot), and was
+       back within 0.01 % 233, 284 and 186 us after the second step. At
+       review the step down moved VREF by 6.3, 11.3 and 4.6 %.
+   * - R28
+     - The n-wells behind R1 and R2 caused R26 and most of R20.
+     - high
+     - M1's wells on vdd, R1 five units, R2 70 units, R3 scaled by 0.964
+       to centre VREF. M6's well stays on g5, where its impact-ionisation
+       current returns through R2 (note 21), and M6 was cut from W 240 um
+       to W 64 um: the extracted capacitance from g5 to vss fell from 162
+       to 66 fF. src1 keeps 21 fF of wiring to vss.
+     - ripple_square and psrr_band_50 met on the extracted core. The
+       schematic was not run against the extracted core on these figures:
+       it carries no well or wire loads, because it is the LVS reference of
+       the drawn core, and every probe was made on the extracted core.
+       tc_typ 96.3, tc_typ_rtc 72.2, tc_typ_rtc_ref 36.2 ppm/C.
+   * - R29
+     - The low-kHz band minimum came through quiet.
+     - medium
+     - The quiet level is filtered in two stages (4.4 Mohm and 3.6 pF,
+       then 8.8 Mohm and 3.6 pF), and the tree switches are W 0.42 um,
+       L 0.5 um, which cuts their gate coupling.
+     - psrr_band_50 met at codes 00000, 10000 and 11111. startup_settle
+       225.1 us worst (slow_cold), against 177.5 us before.
+   * - R30
+     - Repairing g5 deepened the kHz dip, and M6's well on vdd let its
+       substrate current in.
+     - high
+     - The quiet filter of R29; M6's well kept on g5 (note 21).
+     - Rejection at 1 Hz, fast_hot, code 11111 (``make transfer``): 78.4 dB
+       at 4.0 V and 58.3 dB at 5.5 V; the band's worst point at 5.5 V is
+       52.8 dB near 5.6 kHz.
+   * - R31
+     - R2's own body capacitance sat behind R2 too.
+     - medium
+     - R1 and R2 lie in an n-well on vdd with their substrate terminal on
+       vdd (note 22).
+     - See R28. line_reg 0.032 %/V and line_local 0.125 %/V worst (fast_hot,
+       125 C).
+
+The records of the same state made outside CI are these. Start-up at the
+crossings (``make crossings``, extracted): both loops start and VREF settles
+at every crossing, 121 to 143 us at ss with low resistors and 188 to 215 us
+at ff with high resistors, with at least 63.3 mV across R1 and 0.617 V
+across R2 at 300 us. Headroom at slow_cold, 3.0 V (``make headroom``,
+schematic): every analog MOS at least 0.098 V above its saturation voltage.
+At 5.5 V (``make isub``, schematic) the output cascodes' substrate current
+into R3 is 3.4e-6 % (tt), 7.5e-6 % (slow_cold) and 5.8e-7 % (fast_hot) of the
+output current; in the same run at fast_hot XM11b, the diode side's second
+cascode, sits 13 mV below its saturation voltage.

@@ -32,7 +32,7 @@ The four blocks are shown in the following diagram.
                        └vtp_gate ──────────┘
     vss ──────────────────────────────────────────────────────────────────
 
-Each loop has its own start-up, which senses the loop's zero-current state by level and injects into the loop's diode and cascode gate until the loop runs. The switch gates are driven by buffers on a quiet, filtered copy of vdd, so supply ripple does not reach the taps through the gates.
+Each loop has its own start-up, which senses the loop's zero-current state by level and injects into the loop's diode and cascode gate until the loop runs. The switch gates are driven by buffers on a quiet copy of vdd, filtered in two RC stages, so supply ripple does not reach the taps through the gates. Because a buck controller switches beside the reference, no node behind R1 or R2 carries capacitance to vss (M1's wells and R1 and R2 lie on vdd), the PTAT pair's gate and the summing gate are held to vdd by MIM capacitors above their loops' bandwidth, and the summing branch's node xs is held still against vss by the filtered 0.6 vdd tap on XM17's gate.
 
 ## 2 Pins
 
@@ -66,77 +66,79 @@ Min and max are the extremes over the three corners, and typ is the figure at tt
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
-| VREF, untrimmed | code 10000, each corner's supply and temperature | 0.7834 | 0.8000 | 0.8225 | V | extracted, vref bench |
-| VREF mismatch, sigma over mean | code 10000, tt, 30 fixed-seed samples | | 1.386 | | % | extracted, vref bench |
-| VREF after trim, distance from 0.80 V | best code, 3.6 V, 27 C, 30 samples at each corner | 0.0002 | | 0.397 | % | extracted, trim bench |
-| Temperature coefficient, box method | -40 to 125 C, 3.6 V, code 10000 | 89.0 | 100.6 | 106.2 | ppm/C | extracted, tc bench |
-| Temperature coefficient at the end codes | codes 00000 and 11111, tt, 3.6 V | | 100.6 | | ppm/C | extracted, tc bench |
-| Temperature coefficient, combined-library resistor coefficients restored | -40 to 125 C, 3.6 V | 59.0 | 62.8 | 73.0 | ppm/C | extracted, tc_rtc bench |
-| Temperature coefficient, reference-library resistor coefficient restored | tt, 3.6 V | | 38.2 | | ppm/C | extracted, tc_rtc bench |
-| Line regulation | 3.0 to 5.5 V, at -40, 27 and 125 C | 0.086 | 0.093 | 0.121 | %/V | extracted, line bench |
-| Largest local supply slope | points 0.1 V apart, at -40, 27 and 125 C | 0.140 | 0.215 | 0.382 | %/V | extracted, line bench |
-| Ripple rejection at 1 MHz | AC, each corner's supply, code 10000 | 46.3 | 47.3 | 50.0 | dB | extracted, psrr bench |
-| Ripple rejection at 1 MHz | 100 mV sine on vdd through 1 ohm | 42.9 | 45.5 | 49.3 | dB | extracted, ripple bench |
-| Ripple rejection at 10 MHz | AC, code 10000 | 89.2 | 92.3 | 95.0 | dB | extracted, psrr bench |
-| Worst ripple rejection, 1 Hz to 100 MHz | AC, codes 00000, 10000 and 11111 | 41.0 | 41.3 | 43.5 | dB | extracted, psrr bench |
-| Start-up, VREF within 1 % | vdd 0 to 3.0 V in 10 us | 110.3 | 141.6 | 177.5 | us | extracted, startup bench |
-| Supply current | each corner's supply and temperature | 6.67 | 7.87 | 10.03 | uA | extracted, idd bench |
+| VREF, untrimmed | code 10000, each corner's supply and temperature | 0.7816 | 0.7986 | 0.8203 | V | extracted, vref bench |
+| VREF mismatch, sigma over mean | code 10000, tt, 30 fixed-seed samples | | 1.598 | | % | extracted, vref bench |
+| VREF after trim, distance from 0.80 V | best code, 3.6 V, 27 C, 30 samples at each corner | 0.0022 | | 0.385 | % | extracted, trim bench |
+| Temperature coefficient, box method | -40 to 125 C, 3.6 V, code 10000 | 86.8 | 96.3 | 100.4 | ppm/C | extracted, tc bench |
+| Temperature coefficient at the end codes | codes 00000 and 11111, tt, 3.6 V | | 96.8 | | ppm/C | extracted, tc bench |
+| Temperature coefficient, combined-library resistor coefficients restored | -40 to 125 C, 3.6 V | 69.6 | 72.2 | 80.8 | ppm/C | extracted, tc_rtc bench |
+| Temperature coefficient, reference-library resistor coefficient restored | tt, 3.6 V | | 36.2 | | ppm/C | extracted, tc_rtc bench |
+| Line regulation | 3.0 to 5.5 V, at -40, 27 and 125 C | 0.020 | 0.021 | 0.032 | %/V | extracted, line bench |
+| Largest local supply slope | points 0.1 V apart, at -40, 27 and 125 C | 0.038 | 0.060 | 0.125 | %/V | extracted, line bench |
+| VREF deviation, 1 V supply step in 1 us and back | each corner | 0.221 | 0.221 | 0.272 | % | extracted, line_step bench |
+| Ripple rejection at 1 MHz | AC, each corner's supply, code 10000 | 64.0 | 64.2 | 64.7 | dB | extracted, psrr bench |
+| Ripple rejection at 1 MHz | 100 mV sine on vdd through 1 ohm | 64.1 | 64.4 | 65.0 | dB | extracted, ripple bench |
+| Ripple rejection at 10 MHz | AC, code 10000 | 87.9 | 90.7 | 93.4 | dB | extracted, psrr bench |
+| Worst ripple rejection, 1 Hz to 100 MHz | AC, codes 00000, 10000 and 11111 | 52.8 | 54.0 | 55.1 | dB | extracted, psrr bench |
+| VREF mean shift under square ripple | 200 mV peak to peak, 1 MHz, 10 ns edges, code 10000 | 0.007 | 0.015 | 0.062 | % | extracted, ripple_square bench |
+| Start-up, VREF within 1 % | vdd 0 to 3.0 V in 10 us | 134.6 | 175.9 | 225.1 | us | extracted, startup bench |
+| Supply current | each corner's supply and temperature | 6.63 | 7.89 | 10.13 | uA | extracted, idd bench |
 | Trim reach either side of the midpoint | codes 00000 and 11111, each corner | 12.15 | 12.16 | 12.16 | % | extracted, trim bench |
-| Trim step over the range midpoint | adjacent codes, each corner | 0.7836 | | 0.7859 | % | extracted, trim bench |
-| Phase margin of the M5-M6 loop | loop broken at M6's gate | 65.0 | 66.1 | 69.5 | deg | extracted, loop bench |
-| Model against transistors, largest difference | -40 to 125 C by 1 C, 3.6 V, code 10000 | 0.028 | 0.031 | 0.072 | % | model against extracted, model bench |
-| Temperature coefficient of the model | -40 to 125 C by 1 C, tt, 3.6 V | | 98.4 | | ppm/C | model, model bench |
+| Trim step over the range midpoint | adjacent codes, each corner | 0.7837 | | 0.7845 | % | extracted, trim bench |
+| Phase margin of the M5-M6 loop | loop broken at M6's gate | 62.2 | 62.4 | 63.8 | deg | extracted, loop bench |
+| Model against transistors, largest difference | -40 to 125 C by 1 C, 3.6 V, code 10000 | 0.041 | 0.043 | 0.052 | % | model against extracted, model bench |
+| Temperature coefficient of the model | -40 to 125 C by 1 C, tt, 3.6 V | | 95.1 | | ppm/C | model, model bench |
 
-The typ of the worst ripple rejection is the least of the three codes at tt. The supply current at tt comes from the CI run; at slow_cold (6.67 uA) and fast_hot (10.03 uA) it comes from `signoff sim signoff/bravtr.toml idd --corner slow_cold` and `--corner fast_hot` on the extracted core on 2026-12-24, which CI does not run because the specification states the current at tt.
+The typ of the worst ripple rejection is the least of the three codes at tt. The supply current at tt comes from the CI run; at slow_cold (6.63 uA) and fast_hot (10.13 uA) it comes from `signoff sim signoff/bravtr.toml idd --corner slow_cold,fast_hot` on the extracted core on 2026-12-24, which CI does not run because the specification states the current at tt.
 
-ngspice applies no temperature coefficient to the res_xhigh_po body, while the kit states it twice, as -2.47e-3 per C in its combined library and -1.47e-3 per C in its reference library. The tc_rtc bench restores each statement on a copy of the netlist. Silicon lies between the two, so the coefficient of a real part is expected between 38 and 63 ppm/C at tt, and the figure on ngspice's coefficient-free resistor (100.6 ppm/C) lies outside that bracket.
+ngspice applies no temperature coefficient to the res_xhigh_po body, while the kit states it twice, as -2.47e-3 per C in its combined library and -1.47e-3 per C in its reference library. The tc_rtc bench restores each statement on a copy of the netlist. Silicon lies between the two, so the coefficient of a real part is expected between 36 and 72 ppm/C at tt. The figure on ngspice's coefficient-free resistor is 96.3 ppm/C.
 
-The tc, trim and model benches read plain operating points, which can land a few tenths of a millivolt off the state that a transient settles to (doc/failures.rst, note 14). At fast_hot the extracted core's operating points from 92 C upward sit 0.45 mV under the trend of the cooler points, and this step is most of the model difference of 0.072 % at that corner.
+The tc and model benches read plain operating points, which can land a few tenths of a millivolt off the state that a transient settles to (doc/failures.rst, note 14). The trim bench reads every code from the taps of one state held 300 us (note 28).
 
 ## 5 Untrimmed VREF and mismatch
 
-The untrimmed VREF of 30 fixed-seed mismatch samples at tt is shown in the histogram below (extracted, vref bench of the CI run). Their mean is 0.7990 V and their sigma 11.07 mV, a sigma over mean of 1.386 %. Four sigma is 5.5 %, which leaves the trim reach of 12 % either side to cover the process shift (0.7834 to 0.8225 V over the corners). The sign-off goals of the CI run add four sigma to the end codes at each corner: a part 4 sigma low still reaches 1.036 times 0.80 V at code 11111, and a part 4 sigma high 0.940 times 0.80 V at code 00000.
+The untrimmed VREF of 30 fixed-seed mismatch samples at tt is shown in the histogram below (extracted, vref bench of the CI run). Their mean is 0.8001 V and their sigma 12.79 mV, a sigma over mean of 1.598 %. Four sigma is 6.4 %, which leaves the trim reach of 12 % either side to cover the process shift (0.7816 to 0.8203 V over the corners). The sign-off goals of the CI run add four sigma to the end codes at each corner: a part 4 sigma low still reaches 1.026 times 0.80 V at code 11111, and a part 4 sigma high 0.946 times 0.80 V at code 00000.
 
 ![Untrimmed VREF of the mismatch samples](mismatch.png)
 
 ## 6 Trim
 
-VREF at every code is given in the table below, at 3.6 V and 27 C at each corner's process, resistors and capacitors (extracted, trim bench of the CI run). The step is the change from the code above it over the midpoint of codes 00000 and 11111. Every one of the 31 steps is positive at every corner, so VREF rises monotonically with the code. The table was printed by `python3 doc/datasheet_plots.py SPEC --trim-table` from that run's trim curves.
+VREF at every code is given in the table below, at 3.6 V and 27 C at each corner's process, resistors and capacitors (extracted, trim bench of the CI run, every code read from its tap in one settled state, VREF checked against its tap at codes 00000, 10000 and 11111). The step is the change from the code above it over the midpoint of codes 00000 and 11111. Every one of the 31 steps is positive at every corner, so VREF rises monotonically with the code. The table was printed by `python3 doc/datasheet_plots.py SPEC --trim-table` from that run's trim curves.
 
 | Code | tt VREF (V) | step (%) | slow_cold VREF (V) | step (%) | fast_hot VREF (V) | step (%) |
 |---|---|---|---|---|---|---|
-| 00000 | 0.70000 |  | 0.71277 |  | 0.68739 |  |
-| 00001 | 0.70625 | 0.784 | 0.71913 | 0.784 | 0.69353 | 0.784 |
-| 00010 | 0.71250 | 0.784 | 0.72550 | 0.784 | 0.69967 | 0.785 |
-| 00011 | 0.71875 | 0.784 | 0.73186 | 0.784 | 0.70581 | 0.784 |
-| 00100 | 0.72501 | 0.784 | 0.73822 | 0.784 | 0.71195 | 0.785 |
-| 00101 | 0.73126 | 0.784 | 0.74459 | 0.784 | 0.71808 | 0.784 |
-| 00110 | 0.73751 | 0.784 | 0.75095 | 0.784 | 0.72423 | 0.785 |
-| 00111 | 0.74376 | 0.784 | 0.75731 | 0.784 | 0.73037 | 0.785 |
-| 01000 | 0.75001 | 0.785 | 0.76368 | 0.785 | 0.73650 | 0.785 |
-| 01001 | 0.75626 | 0.784 | 0.77004 | 0.784 | 0.74264 | 0.785 |
-| 01010 | 0.76251 | 0.784 | 0.77641 | 0.784 | 0.74879 | 0.785 |
-| 01011 | 0.76876 | 0.784 | 0.78277 | 0.784 | 0.75492 | 0.784 |
-| 01100 | 0.77502 | 0.785 | 0.78914 | 0.784 | 0.76106 | 0.785 |
-| 01101 | 0.78126 | 0.784 | 0.79550 | 0.784 | 0.76720 | 0.785 |
-| 01110 | 0.78752 | 0.785 | 0.80187 | 0.784 | 0.77334 | 0.784 |
-| 01111 | 0.79377 | 0.784 | 0.80823 | 0.784 | 0.77948 | 0.785 |
-| 10000 | 0.80002 | 0.785 | 0.81459 | 0.785 | 0.78562 | 0.785 |
-| 10001 | 0.80627 | 0.784 | 0.82096 | 0.784 | 0.79176 | 0.785 |
-| 10010 | 0.81252 | 0.784 | 0.82732 | 0.784 | 0.79790 | 0.784 |
-| 10011 | 0.81877 | 0.784 | 0.83369 | 0.784 | 0.80404 | 0.785 |
-| 10100 | 0.82503 | 0.785 | 0.84005 | 0.785 | 0.81018 | 0.785 |
-| 10101 | 0.83127 | 0.784 | 0.84642 | 0.784 | 0.81632 | 0.784 |
-| 10110 | 0.83753 | 0.784 | 0.85278 | 0.784 | 0.82246 | 0.785 |
-| 10111 | 0.84378 | 0.784 | 0.85914 | 0.784 | 0.82860 | 0.784 |
-| 11000 | 0.85003 | 0.785 | 0.86551 | 0.785 | 0.83474 | 0.785 |
-| 11001 | 0.85628 | 0.784 | 0.87187 | 0.784 | 0.84088 | 0.785 |
-| 11010 | 0.86253 | 0.784 | 0.87824 | 0.784 | 0.84702 | 0.784 |
-| 11011 | 0.86878 | 0.784 | 0.88460 | 0.784 | 0.85316 | 0.784 |
-| 11100 | 0.87503 | 0.785 | 0.89097 | 0.784 | 0.85930 | 0.785 |
-| 11101 | 0.88128 | 0.784 | 0.89733 | 0.784 | 0.86544 | 0.784 |
-| 11110 | 0.88753 | 0.784 | 0.90369 | 0.784 | 0.87158 | 0.785 |
-| 11111 | 0.89379 | 0.784 | 0.91006 | 0.784 | 0.87772 | 0.784 |
+| 00000 | 0.69880 |  | 0.71113 |  | 0.68663 |  |
+| 00001 | 0.70504 | 0.785 | 0.71748 | 0.784 | 0.69277 | 0.785 |
+| 00010 | 0.71128 | 0.784 | 0.72383 | 0.784 | 0.69890 | 0.785 |
+| 00011 | 0.71752 | 0.785 | 0.73018 | 0.784 | 0.70503 | 0.785 |
+| 00100 | 0.72376 | 0.785 | 0.73653 | 0.784 | 0.71117 | 0.785 |
+| 00101 | 0.73000 | 0.784 | 0.74288 | 0.784 | 0.71730 | 0.785 |
+| 00110 | 0.73624 | 0.785 | 0.74923 | 0.784 | 0.72343 | 0.785 |
+| 00111 | 0.74248 | 0.784 | 0.75558 | 0.784 | 0.72957 | 0.785 |
+| 01000 | 0.74872 | 0.785 | 0.76193 | 0.784 | 0.73570 | 0.785 |
+| 01001 | 0.75496 | 0.785 | 0.76828 | 0.784 | 0.74183 | 0.785 |
+| 01010 | 0.76120 | 0.784 | 0.77463 | 0.784 | 0.74797 | 0.785 |
+| 01011 | 0.76744 | 0.785 | 0.78097 | 0.784 | 0.75410 | 0.785 |
+| 01100 | 0.77368 | 0.784 | 0.78733 | 0.784 | 0.76023 | 0.785 |
+| 01101 | 0.77992 | 0.785 | 0.79367 | 0.784 | 0.76637 | 0.785 |
+| 01110 | 0.78616 | 0.784 | 0.80002 | 0.784 | 0.77250 | 0.785 |
+| 01111 | 0.79241 | 0.785 | 0.80637 | 0.784 | 0.77863 | 0.785 |
+| 10000 | 0.79865 | 0.784 | 0.81272 | 0.784 | 0.78477 | 0.785 |
+| 10001 | 0.80489 | 0.785 | 0.81907 | 0.784 | 0.79090 | 0.785 |
+| 10010 | 0.81113 | 0.785 | 0.82542 | 0.784 | 0.79703 | 0.785 |
+| 10011 | 0.81737 | 0.784 | 0.83177 | 0.784 | 0.80317 | 0.785 |
+| 10100 | 0.82361 | 0.785 | 0.83812 | 0.784 | 0.80930 | 0.785 |
+| 10101 | 0.82985 | 0.784 | 0.84447 | 0.784 | 0.81543 | 0.785 |
+| 10110 | 0.83609 | 0.785 | 0.85082 | 0.784 | 0.82157 | 0.785 |
+| 10111 | 0.84233 | 0.784 | 0.85717 | 0.784 | 0.82770 | 0.785 |
+| 11000 | 0.84857 | 0.785 | 0.86352 | 0.784 | 0.83383 | 0.785 |
+| 11001 | 0.85481 | 0.784 | 0.86987 | 0.784 | 0.83997 | 0.785 |
+| 11010 | 0.86105 | 0.785 | 0.87622 | 0.784 | 0.84610 | 0.785 |
+| 11011 | 0.86729 | 0.785 | 0.88257 | 0.784 | 0.85223 | 0.785 |
+| 11100 | 0.87353 | 0.784 | 0.88892 | 0.784 | 0.85837 | 0.785 |
+| 11101 | 0.87977 | 0.785 | 0.89527 | 0.784 | 0.86450 | 0.785 |
+| 11110 | 0.88601 | 0.784 | 0.90162 | 0.784 | 0.87063 | 0.785 |
+| 11111 | 0.89225 | 0.785 | 0.90797 | 0.784 | 0.87677 | 0.785 |
 
 The same codes are drawn in the following plot.
 
@@ -156,19 +158,19 @@ VREF against supply at code 10000 is shown below for each corner at -40, 27 and 
 
 ## 9 Ripple rejection
 
-Rejection of supply ripple at vref, output filter included, is shown below against frequency (extracted, psrr bench of the CI run, AC sweep at each corner's supply and temperature, codes 00000, 10000 and 11111). The model's pole set is drawn dashed at code 10000 (model bench of the same run). It is fitted at 3.6 V and the corner's temperature, so at slow_cold (3.0 V) and fast_hot (5.5 V) it is not drawn at the psrr bench's supply. The worst rejection, 41.0 dB, lies near 500 kHz at slow_cold and code 11111.
+Rejection of supply ripple at vref, output filter included, is shown below against frequency (extracted, psrr bench of the CI run, AC sweep at each corner's supply and temperature, codes 00000, 10000 and 11111). The model's pole set is drawn dashed at code 10000 (model bench of the same run). It is fitted at 3.6 V and the corner's temperature, so at slow_cold (3.0 V) and fast_hot (5.5 V) it is not drawn at the psrr bench's supply. The worst rejection, 52.8 dB, lies near 20 kHz at slow_cold and code 11111. Under 200 mV of 1 MHz square ripple with 10 ns edges on vdd, VREF's mean moves by at most 0.062 % (fast_hot), and 0.17 mV of ripple is left on it (ripple_square bench of the same run).
 
 ![Ripple rejection against frequency](ripple_rejection.png)
 
 ## 10 Start-up
 
-VREF after vdd ramps from 0 to 3.0 V in 10 us is shown below at the three corners (extracted, startup bench of the CI run), with the model's start-up dashed. Both loops leave their zero-current states within a few microseconds of the ramp's end (the model bench's block runs give 0.85 us at tt, 3.84 us at slow_cold and none at fast_hot), and the rest of the settling is the output filter's rise through the tap's resistance, the switch tree and Rf. The model draws that rise from its own parameters, taken at 3.6 V, with its level at the run's temperature. Its time to 1 % is 130.2 us at tt, 164.3 us at slow_cold and 102.2 us at fast_hot, 7 to 8 % shorter than the extracted core's 141.6, 177.5 and 110.3 us. The cause of the difference was not traced.
+VREF after vdd ramps from 0 to 3.0 V in 10 us is shown below at the three corners (extracted, startup bench of the CI run), with the model's start-up dashed. Both loops leave their zero-current states early in the ramp, and the rest of the settling is the rise of the quiet level, which turns the tap tree on, and the output filter's rise through the tap's resistance, the switch tree and Rf. The model's delay after the ramp (its block runs give 20.9 us at tt, 35.3 us at slow_cold and 9.3 us at fast_hot) and its filter rise are taken at 3.6 V, with its level at the run's temperature. Its time to 1 % is 148.9 us at tt, 194.2 us at slow_cold and 110.5 us at fast_hot, 14 to 18 % shorter than the extracted core's 175.9, 225.1 and 134.6 us. The model draws the turn-on as a delay followed by one pole; the cause of the difference was not traced.
 
 ![Start-up](startup.png)
 
 ## 11 Supply current
 
-The supply current after start-up is 7.87 uA at tt, 6.67 uA at slow_cold and 10.03 uA at fast_hot (extracted, idd bench, section 4). The specification's limit is 16 uA at tt.
+The supply current after start-up is 7.89 uA at tt, 6.63 uA at slow_cold and 10.13 uA at fast_hot (extracted, idd bench, section 4). The specification's limit is 16 uA at tt.
 
 ## 12 Model
 
@@ -188,16 +190,16 @@ The model bench (`benches/model.py`) takes every parameter but the pole set from
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| Largest difference from the transistors, -40 to 125 C | 0.031 % | 0.028 % | 0.072 % |
-| Model's box temperature coefficient | 98.4 ppm/C | 86.7 ppm/C | 105.3 ppm/C |
-| Pole set against its sweep, rms | 0.027 dB | 0.079 dB | 0.040 dB |
-| Start-up delay after the ramp | 0.85 us | 3.84 us | 0 us |
+| Largest difference from the transistors, -40 to 125 C | 0.043 % | 0.041 % | 0.052 % |
+| Model's box temperature coefficient | 95.1 ppm/C | 85.5 ppm/C | 99.1 ppm/C |
+| Pole set against its sweep, rms | 0.032 dB | 0.042 dB | 0.018 dB |
+| Start-up delay after the ramp | 20.87 us | 35.34 us | 9.29 us |
 
 The model's self-checking testbench (`make model`) checks VREF at 27 C against the equations, the 32 trim steps, the ripple at 1 MHz against the pole set, the start-up delay and settling, and NaN for each input out of range, on a hand-written parameter file. It also checks that a garbled parameter file, one with a missing name and a missing file each stop the run.
 
 ## 13 Layout and area
 
-The core is drawn in Magic from the kit's device generators by `layout/bravtr.tcl` and measures 858 um by 209 um, 0.180 mm2 (signoff's bravtr.area_um2 = 180160 um2, CI run of `signoff run signoff/bravtr_core.toml`, which passed DRC and LVS). The mirrors are common-centroid, the PTAT pair sits in a 5 by 5 array with M2 at its centre, and R1 and R2 are interdigitated in one row of the common unit.
+The core is drawn in Magic from the kit's device generators by `layout/bravtr.tcl` and measures 860 um by 209 um, 0.181 mm2 (signoff's bravtr.area_um2 = 180580 um2, CI run of `signoff run signoff/bravtr_core.toml`, which passed DRC and LVS). The mirrors are common-centroid, the PTAT pair sits in a 5 by 5 array with M2 at its centre, and R1 and R2 are interdigitated in one row of the common unit over an n-well on vdd. Six MIM capacitors above vtp_piece hold the pair's gate and the summing gate to vdd.
 
 ![Layout of the core](layout.png)
 
@@ -206,7 +208,7 @@ The core is drawn in Magic from the kit's device generators by `layout/bravtr.tc
 The following were not simulated, and no figure is given for them:
 - Noise. ngspice's res_xhigh_po makes no noise, and the kit gives a fully-on nfet_g5v0d10v5 negative thermal noise.
 - Long-term drift, ageing, package stress and temperature hysteresis.
-- Operation above 5.5 V or below 3.0 V, brown-out and supply steps other than the start-up ramp.
+- Operation above 5.5 V or below 3.0 V, and brown-out. Supply steps are given in doc/design_review.rst, section 5 (R27).
 - A DC load or a load above 5 pF on vref, and load transients.
 - Mismatch at slow_cold and fast_hot for the untrimmed VREF (the 30 samples run at tt only; the trim bench runs its 30 samples at every corner).
 - Trim pins at levels between the rails.
