@@ -346,7 +346,10 @@ signoff/bravtr.toml`` unless another command is named.
        VREF moved by 2.5, 2.7 and 2.7 % on the step down and by 7.5, 6.5
        and 9.1 % on the step back up (tt, slow_cold, fast_hot), and was
        back within 0.01 % 233, 284 and 186 us after the second step. At
-       review the step down moved VREF by 6.3, 11.3 and 4.6 %.
+       review the step down moved VREF by 6.3, 11.3 and 4.6 % and the step
+       up by 3.9 % at slow_cold, so the step up is now larger, as R27
+       expected from the new capacitance to vdd; the path was not traced.
+       No row holds these steps.
    * - R28
      - The n-wells behind R1 and R2 caused R26 and most of R20.
      - high
