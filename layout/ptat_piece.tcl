@@ -169,6 +169,27 @@ proc ptat::mos {name kind w l nf left base} {
     return [expr {$left + 2 * $fx}]
 }
 
+# Square MIM of side size um from the generator with its box at (left,
+# base). The top plate leaves through via3 on its left to the channel track
+# of net, the bottom plate (vss) below it to c5. Returns the centre x.
+proc ptat::mim {name size left base channel net} {
+    set half_x [expr {$size / 2.0 + 0.93}]
+    set half_y [expr {$size / 2.0 + 0.2}]
+    box [snap $left]um [snap $base]um [snap $left]um [snap $base]um
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $size l $size
+    set x [expr {$left + $half_x}]
+    set y [expr {$base + $half_y}]
+    rect metal4 [expr {$x - $half_x - 3.07}] [expr {$y - 0.5}] [expr {$x - $half_x + 0.63}] [expr {$y + 0.5}]
+    rect metal3 [expr {$x - $half_x - 3.07}] [expr {$y - 0.5}] [expr {$x - $half_x - 1.27}] [expr {$y + 0.5}]
+    rect via3   [expr {$x - $half_x - 1.79}] [expr {$y - 0.16}] [expr {$x - $half_x - 1.47}] [expr {$y + 0.16}]
+    via2 [expr {$x - $half_x - 2.67}] $y
+    stub [expr {$x - $half_x - 2.67}] $y $channel $net metal2
+    rect metal3 [expr {$x - 0.6}] [expr {$y - $half_y - 1.3}] [expr {$x + 0.6}] [expr {$y - $half_y + 0.2}]
+    via2 $x [expr {$y - $half_y - 0.9}]
+    stub $x [expr {$y - $half_y - 0.9}] c5 vss metal2
+    return $x
+}
+
 proc ptat::finger_x {name k} {
     variable dev
     return [expr {$dev($name,ox) + ($k - $dev($name,nf) / 2.0) * $dev($name,pitch)}]
@@ -382,36 +403,12 @@ proc draw_ptat_piece {} {
     # The MIM top plate (su) leaves through via3 on its left, the bottom plate
     # (vss) below it.
     set cs_left [expr {$left + 3.0}]
-    set cs_base [expr {$startup_base + 1.5}]
-    box [ptat::snap $cs_left]um [ptat::snap $cs_base]um [ptat::snap $cs_left]um [ptat::snap $cs_base]um
-    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 xcs w 10 l 10
-    set cs_x [expr {$cs_left + 5.93}]
-    set cs_y [expr {$cs_base + 5.2}]
-    ptat::rect metal4 [expr {$cs_x - 9.0}] [expr {$cs_y - 0.5}] [expr {$cs_x - 5.3}] [expr {$cs_y + 0.5}]
-    ptat::rect metal3 [expr {$cs_x - 9.0}] [expr {$cs_y - 0.5}] [expr {$cs_x - 7.2}] [expr {$cs_y + 0.5}]
-    ptat::rect via3   [expr {$cs_x - 7.72}] [expr {$cs_y - 0.16}] [expr {$cs_x - 7.4}] [expr {$cs_y + 0.16}]
-    ptat::via2 [expr {$cs_x - 8.6}] $cs_y
-    ptat::stub [expr {$cs_x - 8.6}] $cs_y c6 su metal2
-    ptat::rect metal3 [expr {$cs_x - 0.6}] [expr {$cs_y - 6.5}] [expr {$cs_x + 0.6}] [expr {$cs_y - 5.0}]
-    ptat::via2 $cs_x [expr {$cs_y - 6.1}]
-    ptat::stub $cs_x [expr {$cs_y - 6.1}] c5 vss metal2
-    lappend rights [expr {$cs_left + 11.86 + $gap_n}]
+    set cs_x [ptat::mim xcs 10 $cs_left [expr {$startup_base + 1.5}] c6 su]
+    lappend rights [expr {$cs_x + 5.93 + $gap_n}]
 
-    # XCH1 in the corner above the start-up row: top plate (hvb) out through
-    # via3 on its left, bottom plate (vss) below it.
-    set ch_x [expr {$cs_left + 35.0}]
-    set ch_y [expr {$startup_base + 30.0}]
-    box [ptat::snap [expr {$ch_x - 15.93}]]um [ptat::snap [expr {$ch_y - 15.2}]]um \
-        [ptat::snap [expr {$ch_x - 15.93}]]um [ptat::snap [expr {$ch_y - 15.2}]]um
-    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 xch1 w 30 l 30
-    ptat::rect metal4 [expr {$ch_x - 19.0}] [expr {$ch_y - 0.5}] [expr {$ch_x - 15.3}] [expr {$ch_y + 0.5}]
-    ptat::rect metal3 [expr {$ch_x - 19.0}] [expr {$ch_y - 0.5}] [expr {$ch_x - 17.2}] [expr {$ch_y + 0.5}]
-    ptat::rect via3   [expr {$ch_x - 17.72}] [expr {$ch_y - 0.16}] [expr {$ch_x - 17.4}] [expr {$ch_y + 0.16}]
-    ptat::via2 [expr {$ch_x - 18.6}] $ch_y
-    ptat::stub [expr {$ch_x - 18.6}] $ch_y c4 hvb metal2
-    ptat::rect metal3 [expr {$ch_x - 0.6}] [expr {$ch_y - 16.5}] [expr {$ch_x + 0.6}] [expr {$ch_y - 15.0}]
-    ptat::via2 $ch_x [expr {$ch_y - 16.1}]
-    ptat::stub $ch_x [expr {$ch_y - 16.1}] c5 vss metal2
+    # XCH1 in the corner above the start-up row
+    set ch_left [expr {$cs_left + 35.0 - 15.93}]
+    set ch_x [ptat::mim xch1 30 $ch_left [expr {$startup_base + 30.0 - 15.2}] c4 hvb]
     lappend rights [expr {$ch_x + 15.93 + $gap_n}]
     set width [expr {ceil([tcl::mathfunc::max {*}$rights] + $margin)}]
 
