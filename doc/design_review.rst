@@ -323,7 +323,7 @@ signoff/bravtr.toml`` unless another command is named.
      - medium
      - Threshold rows split into corner rows and sample rows at tt.
      - Not built (brownout in signoff/pending). CI without them took
-       MAKE_CHECK_TIME s.
+       528 s.
    * - R26
      - Fast-edged square ripple moved VREF's mean by up to 2 %.
      - high
