@@ -81,9 +81,9 @@ end
 * ------------------------------------------------------------------------------
 * The sine starts at 300 us, after the slowest corner's start-up, because the
 * two-stage quiet level slows the tap tree's rise: at 100 us VREF was still
-* 0.52 V at slow_cold. The line fitted over the window is still taken out of VREF and
-* vdd before the lock-in, because a ramp over whole cycles leaks into the sine
-* component. Taking out the mean also keeps the integration error of 0.8 V
+* 0.52 V at slow_cold. The line fitted over the window is still taken out of
+* VREF and vdd before the lock-in, because a ramp over whole cycles leaks into
+* the sine component. Taking out the mean also keeps the integration error of 0.8 V
 * times the sine, on an uneven time grid, out of the figure.
 let span = 20u
 let middle = 330u

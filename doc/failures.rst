@@ -282,10 +282,10 @@ the nodes behind R2.
 ====================================================================
 
 A trial on an edited copy of the extracted netlist placed 2 Mohm and 2.5 pF
-(ideal elements) between the summing gate and M12's gate only. The worst
-rejection from 1 Hz to 100 MHz rose to 57 dB, but under 200 mV of square
-ripple with 10 ns edges VREF's mean moved by 0.55 % at slow_cold, against
-0.10 % without the filter. M11, the diode, still followed the edges while M12
+(ideal elements) between the summing gate and M12's gate only. It raised
+the rejection above a few tens of kHz, but under 200 mV of square ripple with
+10 ns edges VREF's mean moved by 0.55 % at slow_cold, against 0.10 % without
+the filter. M11, the diode, still followed the edges while M12
 saw their filtered mean, so the mirror's two halves no longer had the same
 nonlinear response. With 5 Mohm and 5 pF the start-up also took 285 us to
 1 % at slow_cold. The summing gate is instead held to vdd by 5.4 pF of MIM
@@ -347,3 +347,16 @@ operating point and reads every code from the voltage of its tap. It first
 checks at codes 00000, 10000 and 11111 that VREF equals the selected tap
 within 50 uV. The extracted core then reads 0.784 % for every step at the
 three corners.
+
+29. Layout slips caught by LVS
+==============================
+
+Three slips of this round were caught by LVS before any simulation. Narrowing
+M6 moved the wire from XCC's top plate out from under the capacitor, which
+split d5 in two; the wire now starts under XCC whatever M6's width. An edit
+of layout/bravtr.tcl dropped the join that carries tap31 from ptat_piece to
+out_piece, which split the ladder top from M12c's drain; the join was put
+back. The schematic first had two MIMs on hvb where the layout has room for
+one, which LVS reported as a capacitor of the wrong area; hvb now has one,
+with its pole at about 33 kHz.
+
