@@ -2,21 +2,14 @@
 # bravtr.tcl    Bravtr core, three pieces placed and wired
 # ==============================================================================
 
+source layout/draw.tcl
 source layout/vtp_piece.tcl
 source layout/ptat_piece.tcl
 source layout/out_piece.tcl
 
 namespace eval top {
+    namespace import ::draw::*
     variable place
-}
-
-proc top::q {value} {
-    return [format %.3f [expr {round($value * 200.0) / 200.0}]]
-}
-
-proc top::rect {layer x1 y1 x2 y2} {
-    box [q $x1]um [q $y1]um [q $x2]um [q $y2]um
-    paint $layer
 }
 
 # A port of a placed piece, in core coordinates: llx lly urx ury
@@ -73,7 +66,7 @@ set top::place(out_piece)  [expr {$top::place(ptat_piece) + [lindex $piece_port(
 foreach piece {vtp_piece ptat_piece out_piece} {
     box 0um 0um 0um 0um
     getcell $piece
-    move to [top::q $top::place($piece)]um 0um
+    move to [q $top::place($piece)]um 0um
     select clear
 }
 
@@ -118,15 +111,10 @@ top::join vtp_piece ptat_piece xs   [expr {$gap_x + 10.0}]
 # its middle and right vdd risers, with their bottom plates tied to the right
 # riser. pg and sum leave ptat_piece on metal4, over the gap and the riser.
 proc top::mim {name x y} {
-    box [q [expr {$x - 15.93}]]um [q [expr {$y - 15.2}]]um [q [expr {$x - 15.93}]]um [q [expr {$y - 15.2}]]um
-    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w 30 l 30
+    device sky130_fd_pr__cap_mim_m3_1 $name [expr {$x - 15.93}] [expr {$y - 15.2}] w 30 l 30
 }
 
-proc top::via3 {x y} {
-    rect metal3 [expr {$x - 0.4}] [expr {$y - 0.4}] [expr {$x + 0.4}] [expr {$y + 0.4}]
-    rect metal4 [expr {$x - 0.4}] [expr {$y - 0.4}] [expr {$x + 0.4}] [expr {$y + 0.4}]
-    rect via3   [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-}
+proc top::via3 {x y} { via via3 $x $y 0.4 0.8 }
 
 set riser [expr {$gap_x - 6.0}]
 set cap_east [expr {$riser - 21.0}]
@@ -202,7 +190,7 @@ foreach {net class} {trim4 input trim3 input trim2 input trim1 input trim0 input
 # The GDS is written before any full DRC style is loaded, because that style
 # changes the output style and drops the res_xhigh_po implant layer.
 select top cell
-puts "bravtr: [top::q $width] um by [top::q $bus_high] um"
+puts "bravtr: [q $width] um by [q $bus_high] um"
 file mkdir build/gds
 gds write build/gds/bravtr.gds
 

@@ -16,61 +16,15 @@ namespace eval out_piece {
 # ------------------------------------------------------------------------------
 # The helpers live in their own namespace because the top script sources the
 # other pieces into the same interpreter.
-proc out_piece::q {value} {
-    return [format %.3f [expr {round($value * 200.0) / 200.0}]]
+namespace eval out_piece {
+    namespace import ::draw::*
 }
 
-proc out_piece::rect {layer x0 y0 x1 y1} {
-    if {$x0 > $x1} { set t $x0; set x0 $x1; set x1 $t }
-    if {$y0 > $y1} { set t $y0; set y0 $y1; set y1 $t }
-    box [q $x0]um [q $y0]um [q $x1]um [q $y1]um
-    paint $layer
-}
-
-proc out_piece::hwire {layer x0 x1 y width} {
-    set h [expr {$width / 2.0}]
-    rect $layer $x0 [expr {$y - $h}] $x1 [expr {$y + $h}]
-}
-
-proc out_piece::vwire {layer x y0 y1 width} {
-    set h [expr {$width / 2.0}]
-    rect $layer [expr {$x - $h}] $y0 [expr {$x + $h}] $y1
-}
-
-proc out_piece::pad {layer x y size} {
-    set h [expr {$size / 2.0}]
-    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-}
-
-proc out_piece::mcon {x y} {
-    pad locali $x $y 0.30
-    pad metal1 $x $y 0.30
-    pad viali  $x $y 0.17
-}
-
-proc out_piece::via1 {x y} {
-    pad metal1 $x $y 0.32
-    pad metal2 $x $y 0.32
-    pad via1   $x $y 0.26
-}
-
-proc out_piece::via2 {x y} {
-    pad metal2 $x $y 0.40
-    pad metal3 $x $y 0.50
-    pad via2   $x $y 0.28
-}
-
-proc out_piece::via3 {x y} {
-    pad metal3 $x $y 0.50
-    pad metal4 $x $y 0.50
-    pad via3   $x $y 0.32
-}
-
-# Device from the kit generator, its fixed bounding box lower left at (x, y)
-proc out_piece::device {cell name x y args} {
-    box [q $x]um [q $y]um [q $x]um [q $y]um
-    magic::gencell sky130::$cell $name {*}$args
-}
+# via sizes of this piece
+proc out_piece::mcon {x y} { via viali $x $y 0.17 0.30 }
+proc out_piece::via1 {x y} { via via1  $x $y 0.26 0.32 }
+proc out_piece::via2 {x y} { via via2  $x $y 0.28 0.40 0.50 }
+proc out_piece::via3 {x y} { via via3  $x $y 0.32 0.50 }
 
 # Substrate tap ring on li, outer edge at the given box
 proc out_piece::ring {x0 y0 x1 y1} {

@@ -7,32 +7,16 @@
 # ------------------------------------------------------------------------------
 
 namespace eval ptat {
+    namespace import ::draw::*
     variable dev
     variable track
     variable stubs
     variable chan
 }
 
-proc ptat::snap {value} {
-    return [format %.3f [expr {round($value * 200.0) / 200.0}]]
-}
-
-proc ptat::rect {layer x1 y1 x2 y2} {
-    box [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
-    paint $layer
-}
-
-proc ptat::via1 {x y} {
-    rect metal1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    rect metal2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    rect via1   [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-
-proc ptat::via2 {x y} {
-    rect metal2 [expr {$x - 0.15}] [expr {$y - 0.19}] [expr {$x + 0.15}] [expr {$y + 0.19}]
-    rect metal3 [expr {$x - 0.17}] [expr {$y - 0.17}] [expr {$x + 0.17}] [expr {$y + 0.17}]
-    rect via2   [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-}
+# via sizes of this piece
+proc ptat::via1 {x y} { via via1 $x $y 0.26 0.32 }
+proc ptat::via2 {x y} { via via2 $x $y 0.28 {0.30 0.38} 0.34 }
 
 # Vertical metal2 wire from a device contact at (x, y) to a channel track
 # (or up into the vdd strap when the channel is "top").
@@ -130,21 +114,20 @@ proc ptat::mos {name kind w l nf left base} {
     variable dev
     set pitch [expr {$l + 0.29}]
     if {$kind eq "p"} {
-        set cell sky130::sky130_fd_pr__pfet_g5v0d10v5
+        set cell sky130_fd_pr__pfet_g5v0d10v5
         set fy [expr {$w / 2.0 + 0.835}]
         set shift 0.18
         set gate_gap 0.205
         set ring_gap 0.9
     } else {
-        set cell sky130::sky130_fd_pr__nfet_g5v0d10v5
+        set cell sky130_fd_pr__nfet_g5v0d10v5
         set fy [expr {$w / 2.0 + 0.81}]
         set shift 0.155
         set gate_gap 0.16
         set ring_gap 0.85
     }
     set fx [expr {$nf * $pitch / 2.0 + 0.67}]
-    box [snap $left]um [snap $base]um [snap $left]um [snap $base]um
-    magic::gencell $cell $name w $w l $l nf $nf guard 1 topc 1 botc 0 viagt 100
+    device $cell $name $left $base w $w l $l nf $nf guard 1 topc 1 botc 0 viagt 100
 
     set ox [expr {$left + $fx}]
     set oy [expr {$base + $fy}]
@@ -175,8 +158,7 @@ proc ptat::mos {name kind w l nf left base} {
 proc ptat::mim {name size left base channel net} {
     set half_x [expr {$size / 2.0 + 0.93}]
     set half_y [expr {$size / 2.0 + 0.2}]
-    box [snap $left]um [snap $base]um [snap $left]um [snap $base]um
-    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $size l $size
+    device sky130_fd_pr__cap_mim_m3_1 $name $left $base w $size l $size
     set x [expr {$left + $half_x}]
     set y [expr {$base + $half_y}]
     rect metal4 [expr {$x - $half_x - 3.07}] [expr {$y - 0.5}] [expr {$x - $half_x + 0.63}] [expr {$y + 0.5}]
@@ -268,11 +250,11 @@ proc draw_ptat_piece {} {
     # hvc divider, RD1 to RD10 in one p-tap ring, turned on its side
     # --------------------------------------------------------------------------
     set rd_base 4.0
-    box [ptat::snap $x0]um [ptat::snap $rd_base]um [ptat::snap $x0]um [ptat::snap $rd_base]um
+    box [draw::q $x0]um [draw::q $rd_base]um [draw::q $x0]um [draw::q $rd_base]um
     magic::gencell sky130::sky130_fd_pr__res_xhigh_po_0p35 xrd l 150 nx 10 guard 1 viagl 100 viagr 100
     select cell xrd
     rotate 90
-    move to [ptat::snap $x0]um [ptat::snap $rd_base]um
+    move to [draw::q $x0]um [draw::q $rd_base]um
     select clear
     set rd_x [expr {$x0 + 77.91}]
     set rd_y [expr {$rd_base + 4.74}]
@@ -383,11 +365,11 @@ proc draw_ptat_piece {} {
 
     # RC is turned on its side, so its pads sit at the two ends of the body
     set base [expr {$row_base(2) + 1.0}]
-    box [ptat::snap $side]um [ptat::snap $base]um [ptat::snap $side]um [ptat::snap $base]um
+    box [draw::q $side]um [draw::q $base]um [draw::q $side]um [draw::q $base]um
     magic::gencell sky130::sky130_fd_pr__res_xhigh_po_0p35 xrc l 60 guard 1 viagl 100 viagr 100
     select cell xrc
     rotate 90
-    move to [ptat::snap $side]um [ptat::snap $base]um
+    move to [draw::q $side]um [draw::q $base]um
     set rc_x [expr {$side + 32.91}]
     set rc_y [expr {$base + 1.005}]
     select clear
@@ -582,7 +564,7 @@ proc draw_ptat_piece {} {
         label $net c metal3
         port make $index
         incr index
-        set piece_port(ptat_piece,$net) [lmap value [list $x1 $y1 $x2 $y2] {ptat::snap $value}]
+        set piece_port(ptat_piece,$net) [lmap value [list $x1 $y1 $x2 $y2] {draw::q $value}]
     }
 
     if {[ptat::check_stubs] > 0} {

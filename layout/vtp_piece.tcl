@@ -29,31 +29,12 @@ set track(g5_top)    62.3
 # ------------------------------------------------------------------------------
 # Drawing helpers
 # ------------------------------------------------------------------------------
-proc um {value} { return [format %.3fum $value] }
+namespace import ::draw::*
 
-proc rect {layer x1 y1 x2 y2} {
-    box [um [expr {min($x1,$x2)}]] [um [expr {min($y1,$y2)}]] \
-        [um [expr {max($x1,$x2)}]] [um [expr {max($y1,$y2)}]]
-    paint $layer
-}
-
-proc via1 {x y} {
-    rect metal1 [expr {$x-0.25}] [expr {$y-0.25}] [expr {$x+0.25}] [expr {$y+0.25}]
-    rect metal2 [expr {$x-0.25}] [expr {$y-0.25}] [expr {$x+0.25}] [expr {$y+0.25}]
-    rect via1   [expr {$x-0.13}] [expr {$y-0.13}] [expr {$x+0.13}] [expr {$y+0.13}]
-}
-
-proc via2 {x y} {
-    rect metal2 [expr {$x-0.4}] [expr {$y-0.4}] [expr {$x+0.4}] [expr {$y+0.4}]
-    rect metal3 [expr {$x-0.4}] [expr {$y-0.4}] [expr {$x+0.4}] [expr {$y+0.4}]
-    rect via2   [expr {$x-0.2}] [expr {$y-0.2}] [expr {$x+0.2}] [expr {$y+0.2}]
-}
-
-proc via3 {x y} {
-    rect metal3 [expr {$x-0.4}] [expr {$y-0.4}] [expr {$x+0.4}] [expr {$y+0.4}]
-    rect metal4 [expr {$x-0.4}] [expr {$y-0.4}] [expr {$x+0.4}] [expr {$y+0.4}]
-    rect via3   [expr {$x-0.2}] [expr {$y-0.2}] [expr {$x+0.2}] [expr {$y+0.2}]
-}
+# via sizes of this piece
+proc via1 {x y} { via via1 $x $y 0.26 0.5 }
+proc via2 {x y} { via via2 $x $y 0.4 0.8 }
+proc via3 {x y} { via via3 $x $y 0.4 0.8 }
 
 # vertical metal1 wire, 0.4 um wide
 proc wire1 {x y1 y2} { rect metal1 [expr {$x-0.2}] $y1 [expr {$x+0.2}] $y2 }
@@ -515,10 +496,10 @@ proc draw_vtp_piece {} {
     # --------------------------------------------------------------------------
     rect metal3 0 0 $width 2.0
     rect metal3 0 [expr {$height-2.0}] $width $height
-    box 0um 0um [um $width] 2um
+    box 0um 0um [q $width]um 2um
     label vss c metal3
     port make
-    box 0um [um [expr {$height-2.0}]] [um $width] [um $height]
+    box 0um [q [expr {$height-2.0}]]um [q $width]um [q $height]um
     label vdd c metal3
     port make
     set piece_port(vtp_piece,vss) [list 0 0 $width 2.0]
@@ -529,7 +510,7 @@ proc draw_vtp_piece {} {
         set y0 [expr {$y - 1.0}]
         set y1 [expr {$y + 1.0}]
         rect metal3 [expr {$width-2.0}] $y0 $width $y1
-        box [um [expr {$width-2.0}]] [um $y0] [um $width] [um $y1]
+        box [q [expr {$width-2.0}]]um [q $y0]um [q $width]um [q $y1]um
         label $net c metal3
         port make
         set piece_port(vtp_piece,$net) [list [expr {$width-2.0}] $y0 $width $y1]

@@ -31,7 +31,7 @@ The four blocks are wired by `cells/bravtr.spice`.
 
 The R3 ladder and tap tree in `cells/sum_mirror.spice` are typed by `cells/trim_ladder.py`, and the R1 and R2 chains in `cells/ptat_source.spice` and `cells/vtp_source.spice` by `cells/unit_resistors.py`; each rewrites its marked sections. Everything else in `cells/` is hand-written.
 
-The core is drawn in three pieces from the kit's device generators, each by its own Magic script, placed side by side and wired by `layout/bravtr.tcl`, as the following table gives. `layout/bravtr.tcl` also places the pair-gate and summing-gate capacitors (XCP1 to XCP3, XCS1 to XCS3) above vtp_piece, with their bottom plates on the vdd risers.
+The core is drawn in three pieces from the kit's device generators, each by its own Magic script, placed side by side and wired by `layout/bravtr.tcl`, as the following table gives. The scripts share their drawing primitives (grid snap, rectangles, pads, wires, vias and generator placement) from `layout/draw.tcl`. `layout/bravtr.tcl` also places the pair-gate and summing-gate capacitors (XCP1 to XCP3, XCS1 to XCS3) above vtp_piece, with their bottom plates on the vdd risers.
 
 | Piece | Script | Contents and matching |
 |---|---|---|
