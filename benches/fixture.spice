@@ -30,5 +30,5 @@ rtrim0  bit0 trim0 1k
 * ------------------------------------------------------------------------------
 * Reference and load
 * ------------------------------------------------------------------------------
-xdut    vdd 0 trim4 trim3 trim2 trim1 trim0 vref bravtr
+xdut    vdd 0 trim4 trim3 trim2 trim1 trim0 vref ptat_gate ptat_cas bravtr
 cload   vref 0 5p

@@ -184,6 +184,21 @@ foreach {net class} {trim4 input trim3 input trim2 input trim1 input trim0 input
     incr index
 }
 
+# PTAT mirror gate and cascode gate, for the brown-out comparator's tail. Each
+# is labelled on its own metal1 track in ptat_piece, where the track meets its
+# riser, on a shape of the top cell that adds nothing to the track.
+foreach net {ptat_gate ptat_cas} {
+    set x [expr {$top::place(ptat_piece) + $ptat::riser_at($net)}]
+    set y $ptat::chan(c1,$net)
+    top::rect metal1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    box [q [expr {$x - 0.16}]]um [q [expr {$y - 0.16}]]um [q [expr {$x + 0.16}]]um [q [expr {$y + 0.16}]]um
+    label $net c metal1
+    port make $index
+    port class output
+    port use signal
+    incr index
+}
+
 # ------------------------------------------------------------------------------
 # Output
 # ------------------------------------------------------------------------------

@@ -539,6 +539,7 @@ proc draw_ptat_piece {} {
             vdd     { ptat::riser $net $riser_x {} $chan(top,y) }
             default { ptat::riser $net $riser_x }
         }
+        set ::ptat::riser_at($net) $riser_x
         if {$net in {vss vdd}} {
             ptat::via2 $riser_x [expr {$net eq "vss" ? $strap / 2.0 : $chan(top,y)}]
         }
