@@ -3,22 +3,22 @@
 # ==============================================================================
 
 CONFIG   := signoff/bravtr.toml
-BENCHES  := vref tc trim line psrr ripple ripple_square line_step startup idd tc_rtc loop
+BENCHES  := vref tc trim line psrr ripple ripple_square line_step startup idd tc_rtc loop \
+            bor_ramp bor_release bor_dip bor_step bor_low bor_recover bor_powerup bor_valid
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON   ?= python3
+JOBS     ?= 4
 
-.PHONY: all check test signoff layout kit crossings headroom isub steps square transfer nodeset clean
+.PHONY: all check test signoff layout kit crossings headroom isub steps square transfer bor_slow nodeset clean
 
 # ------------------------------------------------------------------------------
 # Benches at the typical corner
 # ------------------------------------------------------------------------------
+# The mismatch rows are left out here, and run in make signoff.
 all: layout
-	@set -e; for bench in $(BENCHES); do \
-	  signoff sim $(CONFIG) $$bench --corner tt > build/$$bench.tt.txt 2>&1 || \
-	    { cat build/$$bench.tt.txt; exit 1; }; \
-	done
-	@{ echo "row,where,value,unit,netlist"; for bench in $(BENCHES); do \
-	  tail -n +2 build/signoff/bravtr.sim.$$bench/spec/values.csv; done; } | column -t -s,
+	@signoff sim $(CONFIG) $(BENCHES) --corner tt --samples 0 -j $(JOBS) --out build/tt \
+	  > build/tt.txt 2>&1 || { cat build/tt.txt; exit 1; }
+	@column -t -s, build/tt/spec/values.csv
 
 all: | build
 build:
@@ -135,6 +135,11 @@ square: layout
 transfer: layout
 	signoff sim $(CONFIG) transfer --corner tt,slow_cold,fast_hot --at code=16,31 --out build/transfer -j 3
 	signoff sim $(CONFIG) psrr --corner fast_hot --at vdd=4.0,5.5 --at code=31 --out build/psrr_supply -j 2
+
+# bor_low's deep ramp at 0.1 V/ms, 52 ms of simulated time at each corner
+bor_slow: layout
+	signoff sim $(CONFIG) bor_low_slow --corner tt,slow_cold,fast_hot --at vdd=3.6 --at rate=100 --at grid=2u \
+	  --out build/bor_slow -j 3
 
 # rerun after any change to the cells
 nodeset:
