@@ -7,7 +7,7 @@ BENCHES  := vref tc trim line psrr ripple ripple_square line_step startup idd tc
             bor_ramp bor_release bor_dip bor_step bor_low bor_recover bor_powerup bor_valid
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON   ?= python3
-JOBS     ?= 4
+JOBS     ?= $(shell nproc)
 
 .PHONY: all check test signoff layout kit crossings headroom isub steps square transfer bor_slow nodeset clean
 

@@ -15,7 +15,7 @@ import tempfile
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 OUTPUT = ROOT / "benches" / "nodeset.spice"
-CELLS = ["ptat_source", "vtp_source", "sum_mirror", "output_filter", "bravtr"]
+CELLS = ["ptat_source", "vtp_source", "sum_mirror", "output_filter", "bravtr", "brownout"]
 VDD = 3.6
 TEMPS = (-40, 27, 125)
 SUPPLIES = (3.0, 5.5)
