@@ -11,11 +11,18 @@ import sys
 CELL = pathlib.Path(__file__).with_name("brownout.spice")
 END = "* ---- end of generated section ----"
 
-# divider, 203 equal units: 56 and 58 units up are 8/29 and 2/7 of vdd
+# divider, 29 equal units with tap_rise 8 units up (8/29 of vdd). The ninth
+# unit is cut in two, so that tap_fall sits 2/7 of a unit above tap_rise
+# (8.2857/29 = 2/7 of vdd). Each piece keeps its two heads of about 90 ohm,
+# so its length adds the head length once more.
 DIVIDER_MODEL = "sky130_fd_pr__res_xhigh_po_0p69"
-DIVIDER_LENGTH = 16
-DIVIDER_UNITS = 203
-TAPS = {56: "tap_rise", 58: "tap_fall"}
+DIVIDER_LENGTH = 122
+DIVIDER_UNITS = 29
+HEAD_LENGTH = 0.0592
+SPLIT_UNIT = 9
+SPLIT_SHARE = 2 / 7
+TAP_RISE = "tap_rise"
+TAP_FALL = "tap_fall"
 
 # bias detector pull-up, the narrowest body
 PULLUP_MODEL = "sky130_fd_pr__res_xhigh_po_0p35"
@@ -23,20 +30,19 @@ PULLUP_LENGTH = 200
 PULLUP_UNITS = 20
 
 
-def node(index, count, bottom, top, prefix, taps):
+def node(index, count, bottom, top, prefix):
     if index == 0:
         return bottom
     if index == count:
         return top
-    return taps.get(index, f"{prefix}{index}")
+    return f"{prefix}{index}"
 
 
-def chain(name, count, bottom, top, prefix, model, length, taps=None):
-    taps = taps or {}
+def chain(name, count, bottom, top, prefix, model, length):
     lines = []
     for index in range(1, count + 1):
-        upper = node(index, count, bottom, top, prefix, taps)
-        lower = node(index - 1, count, bottom, top, prefix, taps)
+        upper = node(index, count, bottom, top, prefix)
+        lower = node(index - 1, count, bottom, top, prefix)
         lines.append(f"{name}{index:<4d}{upper:<10s}{lower:<10s}vss {model} l={length}")
     return lines
 
@@ -52,10 +58,24 @@ def rewrite(text, tag, body):
     return "\n".join(lines[:start + 1] + body + lines[stop:]) + "\n"
 
 
+def divider():
+    body = DIVIDER_LENGTH - HEAD_LENGTH
+    lower = round(SPLIT_SHARE * body + HEAD_LENGTH, 3)
+    upper = round((1 - SPLIT_SHARE) * body + HEAD_LENGTH, 3)
+    lines = chain("XRD", SPLIT_UNIT - 1, "vss", TAP_RISE, "div",
+                  DIVIDER_MODEL, DIVIDER_LENGTH)
+    lines.append(f"XRD{SPLIT_UNIT}a  {TAP_FALL:<10s}{TAP_RISE:<10s}vss {DIVIDER_MODEL} l={lower}")
+    lines.append(f"XRD{SPLIT_UNIT}b  {'div' + str(SPLIT_UNIT):<10s}{TAP_FALL:<10s}vss {DIVIDER_MODEL} l={upper}")
+    for index in range(SPLIT_UNIT + 1, DIVIDER_UNITS + 1):
+        upper_node = "vdd" if index == DIVIDER_UNITS else f"div{index}"
+        lines.append(f"XRD{index:<4d}{upper_node:<10s}{'div' + str(index - 1):<10s}vss "
+                     f"{DIVIDER_MODEL} l={DIVIDER_LENGTH}")
+    return lines
+
+
 def main():
     text = CELL.read_text()
-    text = rewrite(text, "divider", chain("XRD", DIVIDER_UNITS, "vss", "vdd", "div",
-                                          DIVIDER_MODEL, DIVIDER_LENGTH, TAPS))
+    text = rewrite(text, "divider", divider())
     text = rewrite(text, "pull-up", chain("XRP", PULLUP_UNITS, "dead", "vdd", "dead",
                                           PULLUP_MODEL, PULLUP_LENGTH))
     CELL.write_text(text)
