@@ -39,9 +39,13 @@ let tvalid = -1
 let vvalid = -1
 let vdd_valid = -1
 meas tran vfinal    avg v(vref) from=$&tsettled to=$&tend
-meas tran tvalid    when opened=0 rise=1
-meas tran vvalid    find v(vref) when opened=0 rise=1
-meas tran vdd_valid find v(vdd)  when opened=0 rise=1
+let hend = -1
+* Below about 1 V the detector's logic has no defined level, so the release
+* is the last rise of valid, and valid must stay high from there to the end.
+meas tran tvalid    when opened=0 rise=last
+meas tran vvalid    find v(vref) when opened=0 rise=last
+meas tran vdd_valid find v(vdd)  when opened=0 rise=last
+meas tran hend      min opened from=$&tslow to=$&tend
 
 * ------------------------------------------------------------------------------
 * Figure
@@ -58,6 +62,12 @@ end
 if ok eq 1
   if tvalid le 0
     set reason = "valid never rose"
+    let ok = 0
+  end
+end
+if ok eq 1
+  if hend le 0
+    set reason = "valid not high from the end of the slow ramp on"
     let ok = 0
   end
 end
