@@ -8,6 +8,7 @@ bor_release: bor_n held high at the low end of the supply under 1 MHz square rip
 .param ripple_freq = 1meg
 .param ripple_pp   = 0.2
 .param ripple_edge = 10n
+.param ripple_on   = 1
 
 * ------------------------------------------------------------------------------
 * Supply with ripple from power-up
@@ -16,10 +17,10 @@ bor_release: bor_n held high at the low end of the supply under 1 MHz square rip
 * so the ripple leaves the mean supply unchanged.
 vsup    ramp 0 pwl (0 0 10u {vdd})
 vsquare supply ramp pwl (0                                     0
-+                        {ripple_edge / 2}                     {ripple_pp / 2}
-+                        {0.5 / ripple_freq - ripple_edge / 2} {ripple_pp / 2}
-+                        {0.5 / ripple_freq + ripple_edge / 2} {-ripple_pp / 2}
-+                        {1 / ripple_freq - ripple_edge / 2}   {-ripple_pp / 2}
++                        {ripple_edge / 2}                     {ripple_on * ripple_pp / 2}
++                        {0.5 / ripple_freq - ripple_edge / 2} {ripple_on * ripple_pp / 2}
++                        {0.5 / ripple_freq + ripple_edge / 2} {-ripple_on * ripple_pp / 2}
++                        {1 / ripple_freq - ripple_edge / 2}   {-ripple_on * ripple_pp / 2}
 +                        {1 / ripple_freq}                     0) r=0
 vlevel  level  0 dc {ripple_pp}
 vsearch search 0 dc {search}
@@ -36,9 +37,12 @@ option method=gear
 * Trim code from the untrimmed VREF
 * ------------------------------------------------------------------------------
 * VREF is proportional to 111.9 plus the code in units of the R3 ladder, so
-* one run at code 16 gives the code nearest 0.800 V.
+* one run at code 16 gives the code nearest 0.800 V. That run needs no
+* ripple, which costs most of the time of a run.
 set searched = 0
 if @vsearch[dc] = 1
+  alterparam ripple_on = 0
+  reset
   tran 0.5u 350u 0 0.5u uic
   let vref16 = -1
   meas tran vref16 avg v(vref) from=340u to=350u
@@ -51,9 +55,10 @@ if @vsearch[dc] = 1
       let best = 31
     end
     alterparam code = $&best
-    reset
     set searched = 1
   end
+  alterparam ripple_on = 1
+  reset
 end
 
 * ------------------------------------------------------------------------------
