@@ -46,7 +46,7 @@ FREE = re.compile(r"\.(tap\d+|base\d+|level\d+_\d+|trim\d_bar|trim\d_buf|vtap)$|
 # Inner nodes of resistor chains: LVS merges series resistors, so the
 # extracted netlist does not name them, and a nodeset on them is an error.
 CHAIN = re.compile(r"\.(r1_\d+|r2_\d+|hvc_\d+|quiet_\d+)$")
-LINE = re.compile(r"^(xdut\.[\w.]+|ptat_gate|ptat_cas)\s*=\s*([-+0-9.eE]+)\s*$")
+LINE = re.compile(r"^(xdut\.[\w.]+|xbor\.[\w.]+|ptat_gate|ptat_cas)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
 def deck(temp, vdd=VDD):
