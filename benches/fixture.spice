@@ -32,11 +32,3 @@ rtrim0  bit0 trim0 1k
 * ------------------------------------------------------------------------------
 xdut    vdd 0 trim4 trim3 trim2 trim1 trim0 vref ptat_gate ptat_cas bravtr
 cload   vref 0 5p
-
-* ------------------------------------------------------------------------------
-* Brown-out comparator
-* ------------------------------------------------------------------------------
-* Attached beside the core to vref and the PTAT bias exactly as bravtr_bor
-* wires it, so that the probes inside the core keep their names.
-xbor    vdd 0 vref ptat_gate ptat_cas bor_n brownout
-cbor    bor_n 0 0.1p

@@ -6,6 +6,7 @@ idd: supply current after start-up
 .param code = 16
 vsup    supply 0 pwl (0 0 10u {vdd})
 .include benches/fixture.spice
+.include benches/comparator.spice
 .include cells/bravtr.spice
 
 .control

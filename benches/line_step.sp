@@ -23,6 +23,7 @@ line_step: VDD stepped by step_v in edge and back after a start-up ramp
 vsup    supply 0 pwl (0 0 10u {vdd} {first} {vdd} {first + edge} {vdd + direction * step_v}
 + {first + hold} {vdd + direction * step_v} {first + hold + edge} {vdd})
 .include benches/fixture.spice
+.include benches/comparator.spice
 .include cells/bravtr.spice
 
 .control

@@ -6,7 +6,7 @@ model_blocks: block currents, mirror weights and ladder over temperature
 .param code = 16
 vsup    vdd 0 dc {vdd}
 itap    0 vtap dc 0
-xdut    vdd 0 vdd 0 0 0 0 vtap model_blocks
+xdut    vdd 0 vdd 0 0 0 0 vtap ptat_gate ptat_cas model_blocks
 .include benches/model_blocks.spice
 .include benches/nodeset.spice
 

@@ -5,7 +5,7 @@ model_startup: start-up delay of the blocks, supply ramped 0 to VDD in 10 us
 
 .param code = 16
 vsup    vdd 0 pwl (0 0 10u {vdd})
-xdut    vdd 0 vdd 0 0 0 0 vtap model_blocks
+xdut    vdd 0 vdd 0 0 0 0 vtap ptat_gate ptat_cas model_blocks
 .include benches/model_blocks.spice
 
 .control

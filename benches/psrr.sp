@@ -10,6 +10,7 @@ psrr: supply rejection by AC sweep, output filter included
 .param ramp = 1
 vsup    supply 0 dc {vdd * (1 - ramp)} ac 1 pwl (0 0 10u {vdd})
 .include benches/fixture.spice
+.include benches/comparator.spice
 .include cells/bravtr.spice
 .include benches/nodeset.spice
 

@@ -7,6 +7,7 @@ ripple: 100 mV, 1 MHz sine on VDD through 1 ohm after a start-up ramp
 vsup    ramp 0 pwl (0 0 10u {vdd})
 vsine   supply ramp sin (0 0.1 1meg 300u)
 .include benches/fixture.spice
+.include benches/comparator.spice
 .include cells/bravtr.spice
 
 .control

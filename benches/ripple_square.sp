@@ -20,6 +20,7 @@ vsquare supply ramp pwl (0                                     0
 +                        {1 / ripple_freq}                     0) r=0 td=400u
 vlevel  level 0 dc {ripple_pp}
 .include benches/fixture.spice
+.include benches/comparator.spice
 .include cells/bravtr.spice
 
 .control

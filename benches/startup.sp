@@ -6,6 +6,7 @@ startup: VDD ramped 0 to 3.0 V in 10 us from the dead state
 .param code = 16
 vsup    supply 0 pwl (0 0 10u {vdd})
 .include benches/fixture.spice
+.include benches/comparator.spice
 .include cells/bravtr.spice
 
 .control

@@ -10,6 +10,7 @@ transfer: supply transfer to the trim tap and to VREF, AC
 .param ramp = 1
 vsup    supply 0 dc {vdd * (1 - ramp)} ac 1 pwl (0 0 10u {vdd})
 .include benches/fixture.spice
+.include benches/comparator.spice
 .include cells/bravtr.spice
 .include benches/nodeset.spice
 

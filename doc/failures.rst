@@ -360,3 +360,96 @@ back. The schematic first had two MIMs on hvb where the layout has room for
 one, which LVS reported as a capacitor of the wrong area; hvb now has one,
 with its pole at about 33 kHz.
 
+
+
+30. Short divider units reached a false state at the hysteresis switch
+=======================================================================
+
+Seen on the brown-out block as a schematic on the extracted core, in
+bor_powerup at tt. The first divider had 203 units of res_xhigh_po_0p69,
+16 um long. When bor_n rose at 248 us and the select pair changed taps, both
+taps fell from 0.996 V to -0.77 V within 2 ns and stayed there, so the
+comparator read a brown-out and bor_n fell again. The kit model scales the
+body by 1.12 - 0.12 sqrt(1 + (1.3 V Efac)^2), with Efac about 1/l, which
+turns negative near 120 V across such a unit, and the solver's iterations at
+the switching edge reached that branch. The divider now has 29 units 122 um
+long (about 750 V), the ninth cut at 2/7 of its length for the second tap.
+bor_powerup then released at 247.9 us and stayed high, and the same runs were
+faster.
+
+31. The steered first stage coupled vdd into vref
+=================================================
+
+Seen on the comparator alone (AC, ideal bias and VREF). With the pair fully
+steered to the VREF side, the other side's drain and the common source rose to
+vdd, and the VREF-side gate then coupled about 57 fF of vdd into vref, above
+the 30 fF budget. The same stage stayed in reset at 3.3 V at slow_cold. Two
+matched weak diodes (XMCD, XMCO) now hold both first-stage drains near 1.3 V,
+which left 23 to 25 fF in reset and 10 fF or less with the supply good.
+
+32. The comparator read "supply good" during the supply ramp
+============================================================
+
+Seen in bor_powerup at tt on the first cut of the comparator, whose output
+drove bor_n through a buffer. With the loops still dead every current in the
+comparator was leakage, its output had no defined level, and bor_n rose at
+6.4 us while VREF was 0.7 mV. The comparator's output now passes a NOR with
+the net dead, which a 29 Mohm chain pulls to vdd until a copy of the PTAT
+unit pulls it down, and bor_n also needs the reference-valid detector and the
+hold, whose timing nodes move only on bias currents.
+
+33. DC sweeps stalled with the comparator attached
+==================================================
+
+With the brown-out block attached to every bench, the tc bench took 971 s at
+tt, because each of its 90 operating points fell into gmin stepping from the
+block's nodes, which had no starting guesses. benches/nodeset.py now writes
+guesses for the block's nodes too, into benches/nodeset_comparator.spice, and
+the tc and line benches took 96 s together at tt. Note 35 gives what this
+did not mend at the other corners.
+
+34. The detector's release was read where its logic has no level
+=================================================================
+
+bor_valid first took the detector's first rise above vdd/2. At tt and
+fast_hot that came at 0.85 V and 0.44 V of supply during the fast start of the
+ramp, where no logic level is defined, and the row read 99.98 % against 2 %.
+The bench now takes the last rise of valid, and needs valid high from there to
+the end of the run; tt then read 0.096 % (at 2.368 V) and fast_hot 0.59 %
+(at 2.118 V).
+
+35. Operating points with the comparator attached failed at the corners
+=======================================================================
+
+Seen in a run of ``signoff run signoff/bravtr.toml`` with the block attached
+to every bench and its nodes seeded. At slow_cold the trim, line, loop and
+psrr benches printed no figure: their operating points fell through gmin and
+source stepping into the dead state, or landed 0.77 mV apart from the point
+carried from the line bench's neighbour. At fast_hot one tc run took 956 s
+in 288 rounds of gmin stepping. Seeding only the block's chains and logic
+levels mended the psrr and loop benches at slow_cold but slowed the tc bench
+at tt again, and allowing 1000 Newton steps (itl1) with every node seeded
+left a loop outside its operating window at some temperatures of the tc
+bench at slow_cold and fast_hot. The reference's DC benches (tc, line, trim,
+loop, model, tc_rtc, headroom) therefore run without the block, which loads
+vref and the PTAT bias with gates only and so draws no DC current from
+them. Its transient and AC benches (vref, idd, startup, line_step, ripple,
+ripple_square, psrr, transfer) include benches/comparator.spice, which
+attaches it, and the psrr bench solves its operating point with itl1 = 1000.
+The item stands in signoff/pending.
+
+36. The comparator cost the reference 3.6 dB of mid-band rejection
+==================================================================
+
+Seen on psrr_band_50 at slow_cold, code 11111, where VREF (0.918 V) lies
+above the divided supply and the comparator sits in reset: the worst point
+fell from 52.8 dB without the block to 49.2 dB with it, near 14 kHz. With the
+block's vref pin fed through 1 Gohm and 1 uF from VREF the point read
+51.2 dB, and with its ptat_gate pin fed the same way as well 52.8 dB, while
+1 pF from ptat_gate to vss changed nothing. The detector's replica sinks sat
+on ptat_gate and ran near triode, their drains following vdd, and in reset
+the pair's common source follows the divided supply behind the vref-side
+gate. The detector and the hold now sink their currents from nbias, a local
+copy of the loop's gate, and the input devices are 48 um2 each instead of
+96, which raises the offset sigma by about 1.4 times. The point then read
+51.5 dB.

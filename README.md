@@ -1,10 +1,12 @@
 # Bravtr
 
-Bravtr is an always-on 0.80 V voltage reference for a battery power-management chip on SKY130. It runs from 3.0 to 5.5 V on g5v0d10v5 transistors, res_xhigh_po resistors and cap_mim_m3_1 capacitors, and draws about 8 uA. It is a current-mode enhancement-MOS reference: a thermal-voltage current from a subthreshold PMOS pair across R1 and a |VTP| current from a self-biased loop across R2 are copied with weights a = 1/2 and b = 2/3 and summed into the tapped resistor R3.
+Bravtr is an always-on 0.80 V voltage reference for a battery power-management chip on SKY130, with a brown-out comparator fed from it that holds the chip in reset while the supply is too low. It runs from 3.0 to 5.5 V on g5v0d10v5 transistors, res_xhigh_po resistors and cap_mim_m3_1 capacitors, and draws about 8 uA. It is a current-mode enhancement-MOS reference: a thermal-voltage current from a subthreshold PMOS pair across R1 and a |VTP| current from a self-biased loop across R2 are copied with weights a = 1/2 and b = 2/3 and summed into the tapped resistor R3.
 
     VREF = R3 * ( a * n * Vt * ln(8) / R1  +  b * VSG5 / R2 )
 
 Because R1, R2 and R3 are one resistor type, VREF depends on resistor ratios only. R1 and R2 are chains of one resistor unit, drawn interdigitated over an n-well on vdd, and their ratio sets the temperature coefficient. A 5-bit code selects the tap of R3 through a tree of NMOS switches, whose gates are driven by buffers on a quiet, twice-filtered copy of vdd, and an RC filter of about 1 Mohm and 20 pF cleans the output. The reference sits beside a switching buck controller, so no node behind R1 or R2 carries capacitance to vss, the PTAT pair's gate and the summing gate are held to vdd above their loops' bandwidth, and the summing branch's node xs is held still against vss. The whole reference is drawn as one core in Magic, and every figure below comes from the netlist extracted from it.
+
+The brown-out comparator (block brownout) compares 2/7 or 8/29 of vdd with VREF, so its thresholds of 2.80 V falling and 2.90 V rising carry VREF's trimmed accuracy. A reference-valid detector that does not use VREF and a power-up hold keep bor_n low wherever VREF itself is not yet valid. It is simulated as a schematic beside the extracted core until it is drawn, and the top cell bravtr_bor in `cells/bravtr_bor.spice` wires the two and holds nothing else.
 
 ## 1 Block diagram
 
@@ -28,8 +30,20 @@ The four blocks are wired by `cells/bravtr.spice`.
 | vtp_source | cells/vtp_source.spice | M5 with R2 (70 units) across its source and gate, follower M6 in a small n-well on g5, NMOS cascode mirror, 1.8 pF compensation on M5's drain, level-sensing start-up |
 | sum_mirror | cells/sum_mirror.spice | NMOS copies of both loops, high-voltage cascode XM17 with its gate on the filtered 0.6 vdd tap, PMOS cascode mirror with 5.4 pF from its gate to vdd and two stacked high-voltage cascodes into R3, 5-level NMOS tap tree, trim buffers on a quiet level filtered in two RC stages |
 | output_filter | cells/output_filter.spice | Rf of 0.2 Mohm and Cf of 20 pF, top plate on vref |
+| brownout | cells/brownout.spice | Divider of 29 units with taps at 8/29 and 2/7 of vdd, selected by the output state; 1.9 pF deglitch at the comparator's input; PMOS-input comparator in its own well on the common source, tail copied from the PTAT unit; bias detector; reference-valid detector (a replica of the VTP stack) with its own deglitch; power-up hold timer; AND and output to vdd |
 
-The R3 ladder and tap tree in `cells/sum_mirror.spice` are typed by `cells/trim_ladder.py`, and the R1 and R2 chains in `cells/ptat_source.spice` and `cells/vtp_source.spice` by `cells/unit_resistors.py`; each rewrites its marked sections. Everything else in `cells/` is hand-written.
+The top cell bravtr_bor joins the reference and the comparator as the following diagram shows.
+
+    vdd ──┬──────────────────────────────┬──────────────────────────────────
+          │                              │
+    ┌─────┴──────────┐ vref     ┌────────┴─────────────────────────────────┐
+    │ bravtr         ├─────────►│ brownout                                 │
+    │ (drawn core)   │          │ divider ─► deglitch ─► comparator ─┐     │
+    │                ├─────────►│ tap select ◄── bor_n               │     │
+    └────────────────┘ptat_gate │ reference-valid detector, hold ─► AND ├──► bor_n
+                       ptat_cas └──────────────────────────────────────────┘
+
+The R3 ladder and tap tree in `cells/sum_mirror.spice` are typed by `cells/trim_ladder.py`, the R1 and R2 chains in `cells/ptat_source.spice` and `cells/vtp_source.spice` by `cells/unit_resistors.py`, and the divider and bias-detector chains in `cells/brownout.spice` by `cells/brownout_chains.py`; each rewrites its marked sections. Everything else in `cells/` is hand-written.
 
 The core is drawn in three pieces from the kit's device generators, each by its own Magic script, placed side by side and wired by `layout/bravtr.tcl`, as the following table gives. The scripts share their drawing primitives (grid snap, rectangles, pads, wires, vias and generator placement) from `layout/draw.tcl`. `layout/bravtr.tcl` also places the pair-gate and summing-gate capacitors (XCP1 to XCP3, XCS1 to XCS3) above vtp_piece, with their bottom plates on the vdd risers.
 
@@ -49,6 +63,16 @@ The top cell bravtr has these ports.
 | vss | supply | 0 V | Ground and substrate |
 | trim4 to trim0 | input | CMOS, vss to vdd | Trim code, unsigned, 10000 is untrimmed; must be driven |
 | vref | output | 0.80 V | Filtered reference, about 1 Mohm source, at most 5 pF and no DC load |
+| ptat_gate, ptat_cas | output | about 1.0 and 1.3 V | PTAT mirror gate and cascode gate, for the comparator's local copies; gates only |
+
+The top cell bravtr_bor has these ports.
+
+| Port | Direction | Level | Function |
+|---|---|---|---|
+| vdd, vss | supply | 3.0 to 5.5 V | As for bravtr |
+| trim4 to trim0 | input | CMOS, vss to vdd | As for bravtr. The code moves both thresholds with VREF, so the final code must be on the pins from power-up (fuses or straps sensed without bor_n) |
+| vref | output | 0.80 V | As for bravtr; the comparator's gate is its only added load |
+| bor_n | output | CMOS, vss to vdd | Low while the supply is too low or VREF is not yet valid, high when the supply is good; load 0.1 pF |
 
 Each code step moves VREF by about 0.785 % of the range midpoint. Code 00000 gives about 0.875 and code 11111 about 1.117 times the untrimmed value.
 
