@@ -77,6 +77,10 @@ destroy all
 * The tight tolerance is set only here: on the ramp from 0 V it stopped the
 * extracted core's transient at 1 ns with a timestep too small.
 option reltol=1e-5
+* With the brown-out block attached the operating point takes more Newton
+* steps from the nodesets than the default limit, and the fallback to gmin
+* stepping can end in the dead state (design failures, note 35).
+option itl1=1000 gminsteps=20
 op
 let vop = v(vref)
 set vopval = "$&vop"

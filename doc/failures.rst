@@ -436,6 +436,8 @@ vref and the PTAT bias with gates only and so draws no DC current from
 them. Its transient and AC benches (vref, idd, startup, line_step, ripple,
 ripple_square, psrr, transfer) include benches/comparator.spice, which
 attaches it, and the psrr bench solves its operating point with itl1 = 1000.
+Set for every simulation, that option cost the tc bench its figure at
+slow_cold in one CI run, so it is set in the psrr bench alone.
 The item stands in signoff/pending.
 
 36. The comparator cost the reference 3.6 dB of mid-band rejection
@@ -453,3 +455,16 @@ gate. The detector and the hold now sink their currents from nbias, a local
 copy of the loop's gate, and the input devices are 48 um2 each instead of
 96, which raises the offset sigma by about 1.4 times. The point then read
 51.5 dB.
+
+37. The divider fell into a false state again at fast_hot
+=========================================================
+
+Seen in the CI run with the 29-unit divider of note 30, in bor_ramp at
+fast_hot: when bor_n rose at 139 us the taps fell to -0.52 V within one step
+and stayed there, and the bench printed no figure because bor_n was not high
+before its ramp. The select pair's gates switched in a few ns, from bor_n
+itself and from a fast local inverter. Both gates are now driven through two
+weak inverters (W 0.42 um, L 8 um) loaded by 50 fF, so the taps change over
+in about 0.1 us. The same run, repeated with that change, released at
+139 us, stayed high and read 2.788 V falling, 2.902 V rising and 113.4 mV of
+hysteresis.
