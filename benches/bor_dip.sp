@@ -41,7 +41,7 @@ vend    end    0 dc {ripple_start + 100u}
 
 .control
 set num_threads=1
-save vdd vref bor_n level
+save vdd vref bor_n level xdut.xbor.tap_rise
 option method=gear
 
 * ------------------------------------------------------------------------------
@@ -72,6 +72,19 @@ end
 * Release, dip and ripple
 * ------------------------------------------------------------------------------
 tran 0.5u $&@vend[dc] 0 0.1u uic
+
+* The kit model of the divider can fall into a false state when the tap
+* select switches, with the taps below vss (design failures, note 37). Such
+* a run is repeated once on a finer grid.
+set repeated = 0
+let tap_low = minimum(v(xdut.xbor.tap_rise))
+let tap_high = maximum(v(xdut.xbor.tap_rise) - v(vdd))
+let wild = (tap_low lt -0.3) + (tap_high gt 0.5)
+if wild gt 0
+  set repeated = 1
+  tran 0.5u $&@vend[dc] 0 0.05u uic
+end
+echo "repeated_runs = $repeated"
 let used = @vcode[dc]
 echo "code_used = $&used"
 let t0 = 550e-6

@@ -32,7 +32,7 @@ vgrid   grid     0 dc {grid}
 
 .control
 set num_threads=1
-save vdd vref bor_n
+save vdd vref bor_n xdut.xbor.tap_rise
 option method=gear
 
 * ------------------------------------------------------------------------------
@@ -63,6 +63,19 @@ end
 * Release, brown-out and return
 * ------------------------------------------------------------------------------
 tran 0.5u $&@vend[dc] 0 $&@vgrid[dc] uic
+
+* The kit model of the divider can fall into a false state when the tap
+* select switches, with the taps below vss (design failures, note 37). Such
+* a run is repeated once on a finer grid.
+set repeated = 0
+let tap_low = minimum(v(xdut.xbor.tap_rise))
+let tap_high = maximum(v(xdut.xbor.tap_rise) - v(vdd))
+let wild = (tap_low lt -0.3) + (tap_high gt 0.5)
+if wild gt 0
+  set repeated = 1
+  tran 0.5u $&@vend[dc] 0 0.2u uic
+end
+echo "repeated_runs = $repeated"
 let used = @vcode[dc]
 echo "code_used = $&used"
 let t0 = 550e-6

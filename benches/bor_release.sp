@@ -30,7 +30,7 @@ vsearch search 0 dc {search}
 
 .control
 set num_threads=1
-save vdd vref bor_n level
+save vdd vref bor_n level xdut.xbor.tap_rise
 option method=gear
 
 * ------------------------------------------------------------------------------
@@ -65,6 +65,19 @@ end
 * Power-up with ripple
 * ------------------------------------------------------------------------------
 tran 0.5u 600u 0 0.5u uic
+
+* The kit model of the divider can fall into a false state when the tap
+* select switches, with the taps below vss (design failures, note 37). Such
+* a run is repeated once on a finer grid.
+set repeated = 0
+let tap_low = minimum(v(xdut.xbor.tap_rise))
+let tap_high = maximum(v(xdut.xbor.tap_rise) - v(vdd))
+let wild = (tap_low lt -0.3) + (tap_high gt 0.5)
+if wild gt 0
+  set repeated = 1
+  tran 0.5u 600u 0 0.2u uic
+end
+echo "repeated_runs = $repeated"
 let used = @vcode[dc]
 echo "code_used = $&used"
 let margin = v(bor_n) - 0.5 * v(vdd)

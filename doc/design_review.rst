@@ -263,8 +263,8 @@ LVS, the row vref_core at tt, slow_cold and fast_hot, and its layout fault
 
 The review of the drawn core (R19 to R27) and of the first buck-ripple
 landing (R28 to R31) was worked on the extracted core. R21 to R25 concern the
-brown-out comparator, which is not built yet and stands in signoff/pending.
-Results are from the extracted core in the CI run of ``signoff run
+brown-out comparator and are listed in section 6. Results are from the
+extracted core in the CI run of ``signoff run
 signoff/bravtr.toml`` unless another command is named.
 
 .. list-table::
@@ -295,35 +295,6 @@ signoff/bravtr.toml`` unless another command is named.
        transfer at the tap, tt, code 10000 (``make transfer``): -64.9 dB at
        1 kHz, -54.9 dB at 10 kHz and -32.5 dB at 500 kHz, against -57, -47
        and -26 dB at review.
-   * - R21
-     - A brown-out might not re-arm the loops' start-ups.
-     - medium
-     - None in the reference; the comparator's detector and hold re-arm.
-     - Not built: bor_recover belongs to the brown-out comparator
-       (signoff/pending, brownout).
-   * - R22
-     - Release at 3.0 V fails on the untrimmed code at slow_cold.
-     - high
-     - Trim code on the pins from power-up; threshold rows at the trimmed
-       code; bor_release and bor_dip.
-     - Not built (brownout in signoff/pending).
-   * - R23
-     - The reference-valid detector's window is narrow and it had no
-       deglitch.
-     - medium
-     - Detector deglitched and centred in its window.
-     - Not built (brownout in signoff/pending).
-   * - R24
-     - The comparator's input couples vdd into vref.
-     - medium
-     - Input pair in its own n-well; kick measured against a bare bravtr.
-     - Not built (brownout in signoff/pending).
-   * - R25
-     - The brown-out rows would not fit the CI budget.
-     - medium
-     - Threshold rows split into corner rows and sample rows at tt.
-     - Not built (brownout in signoff/pending). CI without them took
-       528 s.
    * - R26
      - Fast-edged square ripple moved VREF's mean by up to 2 %.
      - high

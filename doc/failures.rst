@@ -468,3 +468,16 @@ weak inverters (W 0.42 um, L 8 um) loaded by 50 fF, so the taps change over
 in about 0.1 us. The same run, repeated with that change, released at
 139 us, stayed high and read 2.788 V falling, 2.902 V rising and 113.4 mV of
 hysteresis.
+
+38. The false divider state came back through the weak select drive
+===================================================================
+
+The next CI run, with the select pair of note 37, read no figure from
+bor_recover at fast_hot: at its first release (139.4 us) tap_fall fell to
+-0.89 V while the select gate was still rising over its 0.1 us edge. The same
+run on a 0.2 us grid, in place of 1 us, recovered and printed 1. Each
+brown-out deck now checks tap_rise after its main run and repeats the run
+once on a finer grid where the tap left the rails, as the reference's
+transient benches do for R3, and prints repeated_runs. With that check
+bor_recover at fast_hot repeated once and printed 1 (``signoff sim
+signoff/bravtr.toml bor_recover --corner fast_hot``).

@@ -1,8 +1,8 @@
 # Bravtr 0.80 V voltage reference, datasheet
 
-Bravtr is an always-on 0.80 V voltage reference for a battery power-management chip on SKY130. It runs from 3.0 to 5.5 V, draws about 8 uA and is built from g5v0d10v5 MOS transistors, res_xhigh_po resistors and cap_mim_m3_1 capacitors only. A 5-bit trim code scales VREF by about ±12 % in steps of 0.785 %, and an RC filter of about 1 Mohm and 20 pF cleans the output.
+Bravtr is an always-on 0.80 V voltage reference for a battery power-management chip on SKY130. It runs from 3.0 to 5.5 V, draws about 8 uA and is built from g5v0d10v5 MOS transistors, res_xhigh_po resistors and cap_mim_m3_1 capacitors only. A 5-bit trim code scales VREF by about ±12 % in steps of 0.785 %, and an RC filter of about 1 Mohm and 20 pF cleans the output. A brown-out comparator fed from VREF (section 14) holds bor_n low while the supply is below 2.80 V, and draws about 1 uA more.
 
-Every figure below names its source. "Extracted" figures come from the netlist that signoff extracts from the drawn core (capacitance only) and simulates in ngspice, "model" figures from the real-number model, and "schematic" figures from the hand-written SPICE cells. Unless another run is named, a figure comes from the CI run, `bash .ci/run` on a fresh clone on 2026-12-24, whose `signoff run signoff/bravtr.toml` (signoff 1.6c) ended SIGNOFF PASS. The three corners of that run are given in this table.
+Every figure below names its source. "Extracted" figures come from the netlist that signoff extracts from the drawn core (capacitance only) and simulates in ngspice, "model" figures from the real-number model, and "schematic" figures from the hand-written SPICE cells. The brown-out comparator is not drawn yet, so its figures come from its schematic, with estimated wire loads, beside the extracted core. The transient and AC benches of the reference run with the comparator attached. Unless another run is named, a figure comes from the CI run, `bash .ci/run` on a fresh clone on 2026-12-24, whose `signoff run signoff/bravtr.toml` (signoff 1.6c) ended SIGNOFF PASS. The three corners of that run are given in this table.
 
 | Corner | Process | Resistors and capacitors | Supply | Temperature |
 |---|---|---|---|---|
@@ -44,6 +44,14 @@ The pins of the core are given in this table.
 | vss | supply | 0 V | Ground and substrate |
 | trim4 to trim0 | input | vss or vdd | Trim code, unsigned, 10000 untrimmed; must be driven |
 | vref | output | 0.80 V | Reference, about 1 Mohm source; at most 5 pF and no DC load |
+| ptat_gate, ptat_cas | output | about 1.0 and 1.3 V | PTAT mirror gate and cascode gate, for the brown-out comparator's copies; gates only |
+
+The top cell bravtr_bor adds the brown-out comparator of section 14, with the pins of this table.
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| vdd, vss, trim4 to trim0, vref | | | As for the core. The final trim code must be on the pins from power-up |
+| bor_n | output | vss or vdd | Low while the supply is too low or VREF is not yet valid; load 0.1 pF |
 
 ## 3 Operating conditions
 
@@ -203,12 +211,14 @@ The core is drawn in Magic from the kit's device generators by `layout/bravtr.tc
 
 ![Layout of the core](layout.png)
 
-## 14 Not measured
+## 15 Not measured
 
 The following were not simulated, and no figure is given for them:
 - Noise. ngspice's res_xhigh_po makes no noise, and the kit gives a fully-on nfet_g5v0d10v5 negative thermal noise.
 - Long-term drift, ageing, package stress and temperature hysteresis.
-- Operation above 5.5 V or below 3.0 V, and brown-out. Supply steps are given in doc/design_review.rst, section 5 (R27).
+- Operation of the reference above 5.5 V or below 3.0 V, except the brown-out behaviour of section 14. Supply steps are given in doc/design_review.rst, section 5 (R27).
+- The reference's DC benches (tc, line, trim, loop, model) with the brown-out comparator attached (signoff/pending, comparator_dc_benches). The comparator loads vref and the PTAT bias with gates only.
+- The comparator's thresholds over mismatch at slow_cold and fast_hot, and the comparator drawn and extracted.
 - A DC load or a load above 5 pF on vref, and load transients.
 - Mismatch at slow_cold and fast_hot for the untrimmed VREF (the 30 samples run at tt only; the trim bench runs its 30 samples at every corner).
 - Trim pins at levels between the rails.
