@@ -368,3 +368,84 @@ At 5.5 V (``make isub``, schematic) the output cascodes' substrate current
 into R3 is 3.4e-6 % (tt), 7.5e-6 % (slow_cold) and 5.8e-7 % (fast_hot) of the
 output current; in the same run at fast_hot XM11b, the diode side's second
 cascode, sits 13 mV below its saturation voltage.
+
+6. The brown-out comparator
+===========================
+
+The brown-out comparator of the plan is built as the schematic leaf brownout,
+with estimated wire loads, beside the extracted core, and bravtr_bor wires
+the two. R21 to R25, from the review of the plan's section on the
+comparator, are listed here with their tests. Results are from the CI run of
+``signoff run signoff/bravtr.toml``, the comparator as a schematic on the
+extracted core, unless another command is named. Figures at tt, slow_cold
+and fast_hot are given in that order.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 8 26 36
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, result now
+   * - R21
+     - A brown-out might not re-arm the loops' start-ups.
+     - medium
+     - None in the reference. The detector and the hold reset whenever the
+       detector reads low, so every brown-out gives the power-up sequence
+       again.
+     - bor_recover met at every corner: after 3.6 to 1.5 to 3.0 V (1 ms
+       ramps, 0.3 ms at the bottom) bor_n is high within 500 us of vdd
+       reaching 3.0 V, with VREF within 2 % of its value before.
+   * - R22
+     - Release at 3.0 V fails on the untrimmed code at slow_cold.
+     - high
+     - The trim code is on the pins from power-up (bravtr_bor's port
+       table). The threshold rows run at the code that each bench finds
+       from the untrimmed VREF.
+     - bor_release met at every corner (bor_n high at 3.0 V with 200 mV of
+       1 MHz square ripple). bor_dip met: no edge of bor_n for a 1 us dip to
+       2.6 V or for the ripple at 3.0 V. bor_fall 2.791, 2.793, 2.788 V and bor_rise
+       2.908, 2.914, 2.902 V; over 30 samples at tt 2.775 to 2.819 V and
+       2.893 to 2.939 V; bor_hyst 117.0, 120.5, 113.4 mV.
+   * - R23
+     - The reference-valid detector's window is narrow and it had no
+       deglitch.
+     - medium
+     - A replica of the VTP stack with a PTAT drop in res_xhigh_po, whose
+       threshold falls towards fast_hot as VREF's 2 % point does, and a
+       deglitch charged by bias currents only.
+     - bor_valid met: VREF 0.10, 0.04, 0.60 % from its final value where the
+       detector releases. bor_dip met. bor_low met, 2.5e-06 worst.
+   * - R24
+     - The comparator's input couples vdd into vref.
+     - medium
+     - The input pair lies in its own well on its common source, and clamps
+       keep the first stage off the rails. The pair is 48 um2 a device and
+       the detector's sinks sit on a local bias (design failures, notes 31
+       and 36).
+     - bor_vref_kick met, 0.227, 0.217, 0.250 mV against a bare core on the same
+       supply. psrr_band_50 met with the comparator attached, 51.5 dB
+       worst.
+   * - R25
+     - The brown-out rows would not fit the CI budget.
+     - medium
+     - Corner rows and sample rows at tt apart; one ramp, slow only near the
+       thresholds, gives both thresholds and the hysteresis; bor_release
+       finds its code without ripple; the slow leg of bor_low is a make
+       target; the fault is aimed at bor_low at 1 V/ms.
+     - The CI run (``bash .ci/run`` on a fresh clone, ``make check``) took
+       20 min 20 s on 8 cores, within the 30 minutes allowed.
+
+The planted fault leaves the reference-valid detector out of the block's
+output logic, and bor_low catches it (the faults group of the same run).
+With the detector's output left out of the AND alone, a run of bor_low at
+slow_cold on a patched copy read 1.9e-8, met: the hold is reset by the
+detector too, so it still holds bor_n low wherever VREF has collapsed. The
+fault therefore also ties the hold's reset off.
+
+``make bor_slow``, bor_low's ramp at 0.1 V/ms at the three corners, was not
+run for the comparator as it now stands, so its record is still open. The
+records of section 5 were made before the comparator was attached and were
+not repeated with it.

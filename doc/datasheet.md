@@ -70,6 +70,8 @@ The trim pins were simulated only at the rails, driven through 1 kohm, so no mar
 
 ## 4 Electrical characteristics
 
+The figures of this section and of sections 5 to 12 come from the CI run of 2026-12-24, with the reference alone. The transient and AC benches now run with the brown-out comparator attached, and their figures in the CI run of 2026-12-25 are in the README's results table (for example psrr_band_50 and the supply current, which now includes the comparator's).
+
 Min and max are the extremes over the three corners, and typ is the figure at tt, unless the conditions fix a corner. Every bench loads vref with 5 pF, feeds vdd through 1 ohm and drives the trim pins through 1 kohm.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
@@ -210,6 +212,29 @@ The model's self-checking testbench (`make model`) checks VREF at 27 C against t
 The core is drawn in Magic from the kit's device generators by `layout/bravtr.tcl` and measures 860 um by 209 um, 0.181 mm2 (signoff's bravtr.area_um2 = 180580 um2, CI run of `signoff run signoff/bravtr_core.toml`, which passed DRC and LVS). The mirrors are common-centroid, the PTAT pair sits in a 5 by 5 array with M2 at its centre, and R1 and R2 are interdigitated in one row of the common unit over an n-well on vdd. Six MIM capacitors above vtp_piece hold the pair's gate and the summing gate to vdd.
 
 ![Layout of the core](layout.png)
+
+## 14 Brown-out comparator
+
+The brown-out comparator holds bor_n low while the supply is too low for the reference and the buck controller. It compares 2/7 of vdd (while bor_n is high) or 8/29 of vdd (while it is low) with VREF, so that bor_n falls below 2.80 V and rises above 2.90 V at the trimmed code, and both thresholds follow VREF's trim. The divided supply is filtered for about 4 us at the comparator's input, so the buck's ripple and 1 us dips are averaged. A reference-valid detector, a replica of the VTP loop's stack that does not use VREF, and a hold timer that starts when the detector releases keep bor_n low at power-up until VREF has settled within 2 %, and after any brown-out however deep. With the loops dead every stage defaults to reset.
+
+The trim code moves both thresholds with VREF, so the final code must be on the trim pins from power-up, from fuses or straps that are sensed without bor_n. At code 10000 the falling threshold at tt is 2.785 V (bor_centre).
+
+The comparator's figures are given in this table. Each comes from the CI run with the comparator as a schematic, with estimated wire loads, on the extracted core; min and max are over the three corners unless the conditions fix a corner.
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Source |
+|---|---|---|---|---|---|---|
+| Falling threshold, scaled to 0.800 V by VREF at the trip | trimmed code, vdd falling at 1 V/ms near it | 2.788 | 2.791 | 2.793 | V | comparator schematic on the extracted core, bor_fall |
+| Rising threshold, scaled likewise | trimmed code, vdd rising at 1 V/ms near it | 2.902 | 2.908 | 2.914 | V | comparator schematic on the extracted core, bor_rise |
+| Hysteresis | rising less falling | 113.4 | 117.0 | 120.5 | mV | comparator schematic on the extracted core, bor_hyst |
+| Falling threshold, 30 mismatch samples | tt, trimmed code | 2.775 | None | 2.819 | V | comparator schematic on the extracted core, bor_fall_mc |
+| Rising threshold, 30 mismatch samples | tt, trimmed code | 2.893 | None | 2.939 | V | comparator schematic on the extracted core, bor_rise_mc |
+| Response | vdd 3.3 to 2.6 V in 1 us, from the 2.6 V crossing | 6.76 | 7.04 | 7.15 | us | comparator schematic on the extracted core, bor_response |
+| Release after power-up | vdd 0 to 3.6 V in 10 us | 139 | 242 | 404 | us | comparator schematic on the extracted core, bor_powerup |
+| VREF from its final value at release | as above | 0.00 | 0.05 | 0.59 | % | comparator schematic on the extracted core, bor_powerup_vref |
+| VREF from its final value where the detector releases | vdd rising at 0.5 V/ms | 0.04 | 0.10 | 0.60 | % | comparator schematic on the extracted core, bor_valid |
+| Largest VREF difference from a bare core | through the 3.3 to 2.6 V step | 0.217 | 0.227 | 0.250 | mV | comparator schematic on the extracted core, bor_vref_kick |
+
+The comparator draws 1.114 uA at tt, 3.6 V, 27 C (bor_iq, bravtr_bor less a bare core in one deck), so the supply current of section 11, which the idd bench takes with the comparator attached, includes it. bor_n stays high at 3.0 V with 200 mV of 1 MHz square ripple (bor_release), does not move for a 1 us dip to 2.6 V or for that ripple (bor_dip), and stays at or below 2.5e-06 of vdd from 1.2 V up to the falling threshold on a 3.6 to 1.0 to 3.6 V ramp at 1 V/ms (bor_low).
 
 ## 15 Not measured
 
