@@ -41,7 +41,7 @@ vend    end    0 dc {ripple_start + 100u}
 
 .control
 set num_threads=1
-save vdd vref bor_n level xdut.xbor.tap_rise
+save vdd vref bor_n level xdut.xbor.tap_rise xdut.xbor.b
 option method=gear
 
 * ------------------------------------------------------------------------------
@@ -74,15 +74,24 @@ end
 tran 0.5u $&@vend[dc] 0 0.1u uic
 
 * The kit model of the divider can fall into a false state when the tap
-* select switches, with the taps below vss (design failures, note 37). Such
-* a run is repeated once on a finer grid.
+* select switches, with the taps below vss (design failures, note 37), and
+* that of the detector's chain likewise. Such
+* a run is repeated once on a finer grid, and gives no figure if the tap
+* leaves the rails again.
 set repeated = 0
-let tap_low = minimum(v(xdut.xbor.tap_rise))
-let tap_high = maximum(v(xdut.xbor.tap_rise) - v(vdd))
+let tap_low = min(minimum(v(xdut.xbor.tap_rise)), minimum(v(xdut.xbor.b)))
+let tap_high = max(maximum(v(xdut.xbor.tap_rise) - v(vdd)), maximum(v(xdut.xbor.b) - v(vdd)))
 let wild = (tap_low lt -0.3) + (tap_high gt 0.5)
 if wild gt 0
   set repeated = 1
   tran 0.5u $&@vend[dc] 0 0.05u uic
+  let tap_low = min(minimum(v(xdut.xbor.tap_rise)), minimum(v(xdut.xbor.b)))
+  let tap_high = max(maximum(v(xdut.xbor.tap_rise) - v(vdd)), maximum(v(xdut.xbor.b) - v(vdd)))
+  let wild = (tap_low lt -0.3) + (tap_high gt 0.5)
+  if wild gt 0
+    echo "no figure: a resistor chain of the block left the rails in both runs"
+    quit
+  end
 end
 echo "repeated_runs = $repeated"
 let used = @vcode[dc]

@@ -435,7 +435,7 @@ and fast_hot are given in that order.
        thresholds, gives both thresholds and the hysteresis; bor_release
        finds its code without ripple; the slow leg of bor_low is a make
        target; the fault is aimed at bor_low at 1 V/ms.
-     - The CI run (``bash .ci/run`` on a fresh clone, ``make check``) took
+     - The CI run (``bash .ci/run`` on a fresh clone) took
        20 min 20 s on 8 cores, within the 30 minutes allowed.
 
 The planted fault leaves the reference-valid detector out of the block's

@@ -477,7 +477,8 @@ bor_recover at fast_hot: at its first release (139.4 us) tap_fall fell to
 -0.89 V while the select gate was still rising over its 0.1 us edge. The same
 run on a 0.2 us grid, in place of 1 us, recovered and printed 1. Each
 brown-out deck now checks tap_rise after its main run and repeats the run
-once on a finer grid where the tap left the rails, as the reference's
-transient benches do for R3, and prints repeated_runs. With that check
+once on a finer grid where the tap or the detector's resistor chain left the
+rails, gives no figure if it leaves them again, as the reference's transient
+benches do for R3, and prints repeated_runs. With that check
 bor_recover at fast_hot repeated once and printed 1 (``signoff sim
 signoff/bravtr.toml bor_recover --corner fast_hot``).
