@@ -436,7 +436,9 @@ and fast_hot are given in that order.
        finds its code without ripple; the slow leg of bor_low is a make
        target; the fault is aimed at bor_low at 1 V/ms.
      - The CI run (``bash .ci/run`` on a fresh clone) took
-       20 min 20 s on 8 cores, within the 30 minutes allowed.
+       20 min 20 s on 8 cores, and a later run, after the brown-out decks gained
+       their check of the resistor chains, 26 min 52 s. Both are within the
+       30 minutes allowed and above the 20 minutes aimed at.
 
 The planted fault leaves the reference-valid detector out of the block's
 output logic, and bor_low catches it (the faults group of the same run).
