@@ -3,8 +3,11 @@ bor_low: bor_n held low through a deep supply ramp, 3.6 to 1.0 to 3.6 V
 * bor_low.sp    bor_n low below the falling threshold, deep ramp
 * ==============================================================================
 
+.param search   = 0
 .param code     = 16
-.param released = 550u
+* The run starts from the operating point, the code on the pins and bor_n
+* released; the supply holds {vdd} for {released} first.
+.param released = 60u
 .param rate     = 1e3
 .param bottom   = 1.0
 .param grid     = 1u
@@ -13,48 +16,42 @@ bor_low: bor_n held low through a deep supply ramp, 3.6 to 1.0 to 3.6 V
 * Supply ramp after release
 * ------------------------------------------------------------------------------
 .param reach    = {released + (vdd - bottom) / rate}
-vsup    supply 0 pwl (0 0  10u {vdd}  {released} {vdd}  {reach} {bottom}
+vsup    supply 0 dc {vdd} pwl (0 {vdd}  {released} {vdd}  {reach} {bottom}
 +                     {reach + (vdd - bottom) / rate} {vdd})
 vend    end    0 dc {reach + (vdd - bottom) / rate + 20u}
 vgrid   grid   0 dc {grid}
-.include benches/bor_fixture.spice
+vsearch search 0 dc {search}
+vfrom   from   0 dc {released}
+.include benches/fixture.spice
+.include benches/comparator.spice
 .include cells/bravtr.spice
-.include cells/bravtr_bor.spice
+.include benches/nodeset.spice
+.include benches/nodeset_comparator.spice
 
 .control
 set num_threads=1
-save vdd vref bor_n xdut.xbor.tap_rise xdut.xbor.b
+save vdd vref bor_n xbor.tap_rise xbor.b
 option method=gear
-tran 0.5u $&@vend[dc] 0 $&@vgrid[dc] uic
 
-* The kit model of the divider can fall into a false state when the tap
-* select switches, with the taps below vss (design failures, note 37), and
-* that of the detector's chain likewise. Such
-* a run is repeated once on a finer grid, and gives no figure if the tap
-* leaves the rails again.
-set repeated = 0
-let tap_low = min(minimum(v(xdut.xbor.tap_rise)), minimum(v(xdut.xbor.b)))
-let tap_high = max(maximum(v(xdut.xbor.tap_rise) - v(vdd)), maximum(v(xdut.xbor.b) - v(vdd)))
-let wild = (tap_low lt -0.3) + (tap_high gt 0.5)
-if wild gt 0
-  set repeated = 1
-  tran 0.5u $&@vend[dc] 0 0.2u uic
-  let tap_low = min(minimum(v(xdut.xbor.tap_rise)), minimum(v(xdut.xbor.b)))
-  let tap_high = max(maximum(v(xdut.xbor.tap_rise) - v(vdd)), maximum(v(xdut.xbor.b) - v(vdd)))
-  let wild = (tap_low lt -0.3) + (tap_high gt 0.5)
-  if wild gt 0
-    echo "no figure: a resistor chain of the block left the rails in both runs"
-    quit
-  end
-end
-echo "repeated_runs = $repeated"
-let t0 = 550e-6
+* ------------------------------------------------------------------------------
+* Temperature for the nodesets
+* ------------------------------------------------------------------------------
+.include benches/bor_start.spice
+
+let stop = @vend[dc]
+set tend = "$&stop"
+let g = @vgrid[dc]
+set grid = "$&g"
+set finer = 0.2u
+.include benches/bor_run.spice
+let t0 = @vfrom[dc]
+let tb = t0 - 20e-6
 let margin = v(bor_n) - 0.5 * v(vdd)
 
 let vbefore = -1
 let hbefore = -1
-meas tran vbefore avg v(vref) from=530u to=550u
-meas tran hbefore min margin  from=530u to=550u
+meas tran vbefore avg v(vref) from=$&tb to=$&t0
+meas tran hbefore min margin  from=$&tb to=$&t0
 
 * ------------------------------------------------------------------------------
 * Largest bor_n between 1.2 V and the lowest falling threshold

@@ -6,37 +6,19 @@ bor_powerup: release of bor_n after a fast supply ramp from 0 V
 .param code = 16
 
 vsup    supply 0 pwl (0 0 10u {vdd})
-.include benches/bor_fixture.spice
+.include benches/fixture.spice
+.include benches/comparator.spice
 .include cells/bravtr.spice
-.include cells/bravtr_bor.spice
 
 .control
 set num_threads=1
-save vdd vref bor_n xdut.xbor.tap_rise xdut.xbor.b
+save vdd vref bor_n xbor.tap_rise xbor.b
 option method=gear
-tran 0.5u 800u 0 0.5u uic
-
-* The kit model of the divider can fall into a false state when the tap
-* select switches, with the taps below vss (design failures, note 37), and
-* that of the detector's chain likewise. Such
-* a run is repeated once on a finer grid, and gives no figure if the tap
-* leaves the rails again.
-set repeated = 0
-let tap_low = min(minimum(v(xdut.xbor.tap_rise)), minimum(v(xdut.xbor.b)))
-let tap_high = max(maximum(v(xdut.xbor.tap_rise) - v(vdd)), maximum(v(xdut.xbor.b) - v(vdd)))
-let wild = (tap_low lt -0.3) + (tap_high gt 0.5)
-if wild gt 0
-  set repeated = 1
-  tran 0.5u 800u 0 0.2u uic
-  let tap_low = min(minimum(v(xdut.xbor.tap_rise)), minimum(v(xdut.xbor.b)))
-  let tap_high = max(maximum(v(xdut.xbor.tap_rise) - v(vdd)), maximum(v(xdut.xbor.b) - v(vdd)))
-  let wild = (tap_low lt -0.3) + (tap_high gt 0.5)
-  if wild gt 0
-    echo "no figure: a resistor chain of the block left the rails in both runs"
-    quit
-  end
-end
-echo "repeated_runs = $repeated"
+let stop = 800e-6
+set tend = "$&stop"
+set grid = 0.5u
+set finer = 0.2u
+.include benches/bor_run.spice
 let margin = v(bor_n) - 0.5 * v(vdd)
 
 let vfinal   = -1

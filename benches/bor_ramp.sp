@@ -11,7 +11,9 @@ bor_ramp: falling and rising brown-out thresholds on one slow-near-threshold ram
 .param window    = 0.03
 .param slow_rate = 1e3
 .param fast_rate = 1e4
-.param released  = 550u
+* The run starts from the operating point, the code on the pins and bor_n
+* released; the supply holds {vdd} for {released} first.
+.param released  = 60u
 
 * ------------------------------------------------------------------------------
 * Supply ramp
@@ -25,83 +27,51 @@ bor_ramp: falling and rising brown-out thresholds on one slow-near-threshold ram
 .param enter_slow  = {released + (vdd - top_fall) / fast_rate}
 .param turn        = {enter_slow + (top_fall - bottom) / slow_rate}
 .param leave_slow  = {turn + (top_rise - bottom) / slow_rate}
-vsup    supply 0 pwl (0 0  10u {vdd}  {released} {vdd}  {enter_slow} {top_fall}
+vsup    supply 0 dc {vdd} pwl (0 {vdd}  {released} {vdd}  {enter_slow} {top_fall}
 +                     {turn} {bottom}  {leave_slow} {top_rise})
-vsearch search 0 dc {search}
 vturn   turn   0 dc {turn}
 vend    end    0 dc {leave_slow + 20u}
-.include benches/bor_fixture.spice
+vsearch search 0 dc {search}
+vfrom   from   0 dc {released}
+.include benches/fixture.spice
+.include benches/comparator.spice
 .include cells/bravtr.spice
-.include cells/bravtr_bor.spice
+.include benches/nodeset.spice
+.include benches/nodeset_comparator.spice
 
 .control
 set num_threads=1
-save vdd vref bor_n xdut.xbor.tap_rise xdut.xbor.b
+save vdd vref bor_n xbor.tap_rise xbor.b
 option method=gear
 
 * ------------------------------------------------------------------------------
 * Trim code from the untrimmed VREF
 * ------------------------------------------------------------------------------
-* VREF is proportional to 111.9 plus the code in units of the R3 ladder, so
-* one run at code 16 gives the code nearest 0.800 V and the trimmed VREF that
-* places the slow windows.
-set searched = 0
-if @vsearch[dc] = 1
-  tran 0.5u 350u 0 0.5u uic
-  let vref16 = -1
-  meas tran vref16 avg v(vref) from=340u to=350u
-  if vref16 gt 0.5
-    let best = floor(0.800 * 127.9 / vref16 - 111.9 + 0.5)
-    if best lt 0
-      let best = 0
-    end
-    if best gt 31
-      let best = 31
-    end
-    let ramp_scale = vref16 * (111.9 + best) / 127.9 / 0.800
-    alterparam code = $&best
-    alterparam scale = $&ramp_scale
-    reset
-    set searched = 1
-  end
+.include benches/bor_start.spice
+* The slow windows follow the trimmed VREF.
+if $searched = 1
+  let ramp_scale = vref16 * (111.9 + best) / 127.9 / 0.800
+  alterparam scale = $&ramp_scale
+  reset
 end
 
 * ------------------------------------------------------------------------------
-* Release and ramp
+* Ramp from the operating point
 * ------------------------------------------------------------------------------
-tran 0.5u $&@vend[dc] 0 0.5u uic
-
-* The kit model of the divider can fall into a false state when the tap
-* select switches, with the taps below vss (design failures, note 37), and
-* that of the detector's chain likewise. Such
-* a run is repeated once on a finer grid, and gives no figure if the tap
-* leaves the rails again.
-set repeated = 0
-let tap_low = min(minimum(v(xdut.xbor.tap_rise)), minimum(v(xdut.xbor.b)))
-let tap_high = max(maximum(v(xdut.xbor.tap_rise) - v(vdd)), maximum(v(xdut.xbor.b) - v(vdd)))
-let wild = (tap_low lt -0.3) + (tap_high gt 0.5)
-if wild gt 0
-  set repeated = 1
-  tran 0.5u $&@vend[dc] 0 0.2u uic
-  let tap_low = min(minimum(v(xdut.xbor.tap_rise)), minimum(v(xdut.xbor.b)))
-  let tap_high = max(maximum(v(xdut.xbor.tap_rise) - v(vdd)), maximum(v(xdut.xbor.b) - v(vdd)))
-  let wild = (tap_low lt -0.3) + (tap_high gt 0.5)
-  if wild gt 0
-    echo "no figure: a resistor chain of the block left the rails in both runs"
-    quit
-  end
-end
-echo "repeated_runs = $repeated"
-let used = @vcode[dc]
-echo "code_used = $&used"
-let t0 = 550e-6
+let stop = @vend[dc]
+set tend = "$&stop"
+set grid = 0.5u
+set finer = 0.2u
+.include benches/bor_run.spice
+let t0 = @vfrom[dc]
+let tb = t0 - 20e-6
 let tturn = @vturn[dc]
 let margin = v(bor_n) - 0.5 * v(vdd)
 
 let vbefore = -1
 let hbefore = -1
-meas tran vbefore avg v(vref) from=530u to=550u
-meas tran hbefore min margin  from=530u to=550u
+meas tran vbefore avg v(vref) from=$&tb to=$&t0
+meas tran hbefore min margin  from=$&tb to=$&t0
 
 let vdd_fall  = -1
 let vref_fall = -1
@@ -121,7 +91,7 @@ meas tran vref_rise find v(vref) when margin=0 rise=1 from=$&tturn
 let ok = 1
 if @vsearch[dc] = 1
   if $searched = 0
-    set reason = "no untrimmed VREF at 350 us"
+    set reason = "no untrimmed VREF at code 16"
     let ok = 0
   end
 end

@@ -5,7 +5,9 @@ bor_recover: release again after a deep brown-out, 3.6 to 1.5 to 3.0 V
 
 .param code     = 16
 .param search   = 1
-.param released = 550u
+* The run starts from the operating point, the code on the pins and bor_n
+* released; the supply holds {vdd} for {released} first.
+.param released = 60u
 .param low      = 1.5
 .param back     = 3.0
 .param fall     = 1m
@@ -18,76 +20,42 @@ bor_recover: release again after a deep brown-out, 3.6 to 1.5 to 3.0 V
 * Brown-out after release
 * ------------------------------------------------------------------------------
 .param returned = {released + fall + stay + rise}
-vsup    supply 0 pwl (0 0  10u {vdd}  {released} {vdd}  {released + fall} {low}
+vsup    supply 0 dc {vdd} pwl (0 {vdd}  {released} {vdd}  {released + fall} {low}
 +                     {released + fall + stay} {low}  {returned} {back})
-vsearch search   0 dc {search}
 vbottom bottom   0 dc {released + fall}
 vback   returned 0 dc {returned}
 vwatch  watch    0 dc {watch}
 vend    end      0 dc {returned + watch + 100u}
 vgrid   grid     0 dc {grid}
-.include benches/bor_fixture.spice
+vsearch search 0 dc {search}
+vfrom   from   0 dc {released}
+.include benches/fixture.spice
+.include benches/comparator.spice
 .include cells/bravtr.spice
-.include cells/bravtr_bor.spice
+.include benches/nodeset.spice
+.include benches/nodeset_comparator.spice
 
 .control
 set num_threads=1
-save vdd vref bor_n xdut.xbor.tap_rise xdut.xbor.b
+save vdd vref bor_n xbor.tap_rise xbor.b
 option method=gear
 
 * ------------------------------------------------------------------------------
 * Trim code from the untrimmed VREF
 * ------------------------------------------------------------------------------
-* VREF is proportional to 111.9 plus the code in units of the R3 ladder, so
-* one run at code 16 gives the code nearest 0.800 V.
-set searched = 0
-if @vsearch[dc] = 1
-  tran 0.5u 350u 0 0.5u uic
-  let vref16 = -1
-  meas tran vref16 avg v(vref) from=340u to=350u
-  if vref16 gt 0.5
-    let best = floor(0.800 * 127.9 / vref16 - 111.9 + 0.5)
-    if best lt 0
-      let best = 0
-    end
-    if best gt 31
-      let best = 31
-    end
-    alterparam code = $&best
-    reset
-    set searched = 1
-  end
-end
+.include benches/bor_start.spice
 
 * ------------------------------------------------------------------------------
-* Release, brown-out and return
+* Brown-out and return from the operating point
 * ------------------------------------------------------------------------------
-tran 0.5u $&@vend[dc] 0 $&@vgrid[dc] uic
-
-* The kit model of the divider can fall into a false state when the tap
-* select switches, with the taps below vss (design failures, note 37), and
-* that of the detector's chain likewise. Such
-* a run is repeated once on a finer grid, and gives no figure if the tap
-* leaves the rails again.
-set repeated = 0
-let tap_low = min(minimum(v(xdut.xbor.tap_rise)), minimum(v(xdut.xbor.b)))
-let tap_high = max(maximum(v(xdut.xbor.tap_rise) - v(vdd)), maximum(v(xdut.xbor.b) - v(vdd)))
-let wild = (tap_low lt -0.3) + (tap_high gt 0.5)
-if wild gt 0
-  set repeated = 1
-  tran 0.5u $&@vend[dc] 0 0.2u uic
-  let tap_low = min(minimum(v(xdut.xbor.tap_rise)), minimum(v(xdut.xbor.b)))
-  let tap_high = max(maximum(v(xdut.xbor.tap_rise) - v(vdd)), maximum(v(xdut.xbor.b) - v(vdd)))
-  let wild = (tap_low lt -0.3) + (tap_high gt 0.5)
-  if wild gt 0
-    echo "no figure: a resistor chain of the block left the rails in both runs"
-    quit
-  end
-end
-echo "repeated_runs = $repeated"
-let used = @vcode[dc]
-echo "code_used = $&used"
-let t0 = 550e-6
+let stop = @vend[dc]
+set tend = "$&stop"
+let g = @vgrid[dc]
+set grid = "$&g"
+set finer = 0.2u
+.include benches/bor_run.spice
+let t0 = @vfrom[dc]
+let tb = t0 - 20e-6
 let tbottom = @vbottom[dc]
 let treturn = @vback[dc]
 let tlimit = treturn + @vwatch[dc]
@@ -96,8 +64,8 @@ let margin = v(bor_n) - 0.5 * v(vdd)
 
 let vbefore = -1
 let hbefore = -1
-meas tran vbefore avg v(vref) from=530u to=550u
-meas tran hbefore min margin  from=530u to=550u
+meas tran vbefore avg v(vref) from=$&tb to=$&t0
+meas tran hbefore min margin  from=$&tb to=$&t0
 
 let tfall   = -1
 let trelease = -1
@@ -118,7 +86,7 @@ end
 let ok = 1
 if @vsearch[dc] = 1
   if $searched = 0
-    set reason = "no untrimmed VREF at 350 us"
+    set reason = "no untrimmed VREF at code 16"
     let ok = 0
   end
 end

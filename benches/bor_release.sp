@@ -8,87 +8,47 @@ bor_release: bor_n held high at the low end of the supply under 1 MHz square rip
 .param ripple_freq = 1meg
 .param ripple_pp   = 0.2
 .param ripple_edge = 10n
-.param ripple_on   = 1
 
 * ------------------------------------------------------------------------------
 * Supply with ripple from power-up
 * ------------------------------------------------------------------------------
 * One period runs from the middle of a rising edge to the middle of the next,
 * so the ripple leaves the mean supply unchanged.
-vsup    ramp 0 pwl (0 0 10u {vdd})
+vsup    ramp 0 dc {vdd} pwl (0 0 10u {vdd})
 vsquare supply ramp pwl (0                                     0
-+                        {ripple_edge / 2}                     {ripple_on * ripple_pp / 2}
-+                        {0.5 / ripple_freq - ripple_edge / 2} {ripple_on * ripple_pp / 2}
-+                        {0.5 / ripple_freq + ripple_edge / 2} {-ripple_on * ripple_pp / 2}
-+                        {1 / ripple_freq - ripple_edge / 2}   {-ripple_on * ripple_pp / 2}
++                        {ripple_edge / 2}                     {ripple_pp / 2}
++                        {0.5 / ripple_freq - ripple_edge / 2} {ripple_pp / 2}
++                        {0.5 / ripple_freq + ripple_edge / 2} {-ripple_pp / 2}
++                        {1 / ripple_freq - ripple_edge / 2}   {-ripple_pp / 2}
 +                        {1 / ripple_freq}                     0) r=0
 vlevel  level  0 dc {ripple_pp}
 vsearch search 0 dc {search}
-.include benches/bor_fixture.spice
+.include benches/fixture.spice
+.include benches/comparator.spice
 .include cells/bravtr.spice
-.include cells/bravtr_bor.spice
+.include benches/nodeset.spice
+.include benches/nodeset_comparator.spice
 
 .control
 set num_threads=1
-save vdd vref bor_n level xdut.xbor.tap_rise xdut.xbor.b
+save vdd vref bor_n level xbor.tap_rise xbor.b
 option method=gear
 
 * ------------------------------------------------------------------------------
 * Trim code from the untrimmed VREF
 * ------------------------------------------------------------------------------
-* VREF is proportional to 111.9 plus the code in units of the R3 ladder, so
-* one run at code 16 gives the code nearest 0.800 V. That run needs no
-* ripple, which costs most of the time of a run.
-set searched = 0
-if @vsearch[dc] = 1
-  alterparam ripple_on = 0
-  reset
-  tran 0.5u 350u 0 0.5u uic
-  let vref16 = -1
-  meas tran vref16 avg v(vref) from=340u to=350u
-  if vref16 gt 0.5
-    let best = floor(0.800 * 127.9 / vref16 - 111.9 + 0.5)
-    if best lt 0
-      let best = 0
-    end
-    if best gt 31
-      let best = 31
-    end
-    alterparam code = $&best
-    set searched = 1
-  end
-  alterparam ripple_on = 1
-  reset
-end
+* The operating point takes the supply's DC value, {vdd} with no ripple; the
+* power-up below starts from 0 V.
+.include benches/bor_start.spice
 
 * ------------------------------------------------------------------------------
 * Power-up with ripple
 * ------------------------------------------------------------------------------
-tran 0.5u 600u 0 0.5u uic
-
-* The kit model of the divider can fall into a false state when the tap
-* select switches, with the taps below vss (design failures, note 37), and
-* that of the detector's chain likewise. Such
-* a run is repeated once on a finer grid, and gives no figure if the tap
-* leaves the rails again.
-set repeated = 0
-let tap_low = min(minimum(v(xdut.xbor.tap_rise)), minimum(v(xdut.xbor.b)))
-let tap_high = max(maximum(v(xdut.xbor.tap_rise) - v(vdd)), maximum(v(xdut.xbor.b) - v(vdd)))
-let wild = (tap_low lt -0.3) + (tap_high gt 0.5)
-if wild gt 0
-  set repeated = 1
-  tran 0.5u 600u 0 0.2u uic
-  let tap_low = min(minimum(v(xdut.xbor.tap_rise)), minimum(v(xdut.xbor.b)))
-  let tap_high = max(maximum(v(xdut.xbor.tap_rise) - v(vdd)), maximum(v(xdut.xbor.b) - v(vdd)))
-  let wild = (tap_low lt -0.3) + (tap_high gt 0.5)
-  if wild gt 0
-    echo "no figure: a resistor chain of the block left the rails in both runs"
-    quit
-  end
-end
-echo "repeated_runs = $repeated"
-let used = @vcode[dc]
-echo "code_used = $&used"
+let stop = 600e-6
+set tend = "$&stop"
+set grid = 0.5u
+set finer = 0.2u
+.include benches/bor_run.spice
 let margin = v(bor_n) - 0.5 * v(vdd)
 
 let vlast   = -1
@@ -105,7 +65,7 @@ let amplitude = v(level)[0]
 let ok = 1
 if @vsearch[dc] = 1
   if $searched = 0
-    set reason = "no untrimmed VREF at 350 us"
+    set reason = "no untrimmed VREF at code 16"
     let ok = 0
   end
 end

@@ -3,8 +3,11 @@ bor_step: brown-out response to a supply step, VREF kick and quiescent current
 * bor_step.sp    response, VREF kick and current against a bare core
 * ==============================================================================
 
+.param search   = 0
 .param code      = 16
-.param released  = 550u
+* The run starts from the operating point, the code on the pins and bor_n
+* released; the supply holds {vdd} for {released} first.
+.param released  = 60u
 .param step_low  = 2.6
 .param step_time = 1u
 .param step_crossing = 2.6
@@ -12,11 +15,16 @@ bor_step: brown-out response to a supply step, VREF kick and quiescent current
 * ------------------------------------------------------------------------------
 * Supply step after release
 * ------------------------------------------------------------------------------
-vsup    supply 0 pwl (0 0  10u {vdd}  {released} {vdd}  {released + step_time} {step_low})
+vsup    supply 0 dc {vdd} pwl (0 {vdd}  {released} {vdd}  {released + step_time} {step_low})
 vlow    low    0 dc {step_crossing}
-.include benches/bor_fixture.spice
+vsearch search 0 dc {search}
+vfrom   from   0 dc {released}
+vend    end    0 dc {released + 100u}
+.include benches/fixture.spice
+.include benches/comparator.spice
 .include cells/bravtr.spice
-.include cells/bravtr_bor.spice
+.include benches/nodeset.spice
+.include benches/nodeset_comparator.spice
 
 * ------------------------------------------------------------------------------
 * Bare core on the same supply
@@ -31,35 +39,25 @@ rbare1  bit1 bare1 1k
 rbare0  bit0 bare0 1k
 xbare   vdd_bare 0 bare4 bare3 bare2 bare1 bare0 vref_bare bare_gate bare_cas bravtr
 cbare   vref_bare 0 5p
+.include benches/nodeset_bare.spice
 
 .control
 set num_threads=1
-save vdd vref bor_n vref_bare vsup#branch vbare#branch low xdut.xbor.tap_rise xdut.xbor.b
+save vdd vref bor_n vref_bare vsup#branch vbare#branch low xbor.tap_rise xbor.b
 option method=gear
-tran 0.5u 650u 0 0.5u uic
 
-* The kit model of the divider can fall into a false state when the tap
-* select switches, with the taps below vss (design failures, note 37), and
-* that of the detector's chain likewise. Such
-* a run is repeated once on a finer grid, and gives no figure if the tap
-* leaves the rails again.
-set repeated = 0
-let tap_low = min(minimum(v(xdut.xbor.tap_rise)), minimum(v(xdut.xbor.b)))
-let tap_high = max(maximum(v(xdut.xbor.tap_rise) - v(vdd)), maximum(v(xdut.xbor.b) - v(vdd)))
-let wild = (tap_low lt -0.3) + (tap_high gt 0.5)
-if wild gt 0
-  set repeated = 1
-  tran 0.5u 650u 0 0.2u uic
-  let tap_low = min(minimum(v(xdut.xbor.tap_rise)), minimum(v(xdut.xbor.b)))
-  let tap_high = max(maximum(v(xdut.xbor.tap_rise) - v(vdd)), maximum(v(xdut.xbor.b) - v(vdd)))
-  let wild = (tap_low lt -0.3) + (tap_high gt 0.5)
-  if wild gt 0
-    echo "no figure: a resistor chain of the block left the rails in both runs"
-    quit
-  end
-end
-echo "repeated_runs = $repeated"
-let t0 = 550e-6
+* ------------------------------------------------------------------------------
+* Temperature for the nodesets
+* ------------------------------------------------------------------------------
+.include benches/bor_start.spice
+
+let stop = @vend[dc]
+set tend = "$&stop"
+set grid = 0.5u
+set finer = 0.2u
+.include benches/bor_run.spice
+let t0 = @vfrom[dc]
+let tb = t0 - 50e-6
 let crossing = v(low)[0]
 let margin = v(bor_n) - 0.5 * v(vdd)
 
@@ -69,9 +67,9 @@ let margin = v(bor_n) - 0.5 * v(vdd)
 let vbefore = -1
 let vbare   = -1
 let hbefore = -1
-meas tran vbefore avg v(vref)      from=500u to=550u
-meas tran vbare   avg v(vref_bare) from=500u to=550u
-meas tran hbefore min margin       from=500u to=550u
+meas tran vbefore avg v(vref)      from=$&tb to=$&t0
+meas tran vbare   avg v(vref_bare) from=$&tb to=$&t0
+meas tran hbefore min margin       from=$&tb to=$&t0
 
 * ------------------------------------------------------------------------------
 * Quiescent current
@@ -80,8 +78,8 @@ meas tran hbefore min margin       from=500u to=550u
 * twice the bare core's. vsup sources current, so it reads negative.
 let itotal = 1
 let ibare  = -1
-meas tran itotal avg i(vsup)  from=500u to=550u
-meas tran ibare  avg i(vbare) from=500u to=550u
+meas tran itotal avg i(vsup)  from=$&tb to=$&t0
+meas tran ibare  avg i(vbare) from=$&tb to=$&t0
 let iq = (-itotal - 2 * ibare) * 1e6
 
 * ------------------------------------------------------------------------------
@@ -93,7 +91,8 @@ meas tran tcross when v(vdd)=$&crossing fall=1 from=$&t0
 meas tran tdrop  when margin=0 fall=1 from=$&t0
 let kick = abs(v(vref) - v(vref_bare))
 let kick_max = -1
-meas tran kick_max max kick from=500u to=650u
+let tstop = @vend[dc]
+meas tran kick_max max kick from=$&tb to=$&tstop
 
 * ------------------------------------------------------------------------------
 * Figures

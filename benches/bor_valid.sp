@@ -20,41 +20,24 @@ vsup    supply 0 pwl (0 0  50u {slow_from}  {slow_end} {slow_to}  {slow_end + 10
 vslow   slow   0 dc {slow_end}
 vend    end    0 dc {slow_end + 160u}
 vgrid   grid   0 dc {grid}
-.include benches/bor_fixture.spice
+.include benches/fixture.spice
+.include benches/comparator.spice
 .include cells/bravtr.spice
-.include cells/bravtr_bor.spice
 
 .control
 set num_threads=1
-save vdd vref bor_n xdut.xbor.valid xdut.xbor.tap_rise xdut.xbor.b
+save vdd vref bor_n xbor.valid xbor.tap_rise xbor.b
 option method=gear
-tran 0.5u $&@vend[dc] 0 $&@vgrid[dc] uic
-
-* The kit model of the divider can fall into a false state when the tap
-* select switches, with the taps below vss (design failures, note 37), and
-* that of the detector's chain likewise. Such
-* a run is repeated once on a finer grid, and gives no figure if the tap
-* leaves the rails again.
-set repeated = 0
-let tap_low = min(minimum(v(xdut.xbor.tap_rise)), minimum(v(xdut.xbor.b)))
-let tap_high = max(maximum(v(xdut.xbor.tap_rise) - v(vdd)), maximum(v(xdut.xbor.b) - v(vdd)))
-let wild = (tap_low lt -0.3) + (tap_high gt 0.5)
-if wild gt 0
-  set repeated = 1
-  tran 0.5u $&@vend[dc] 0 0.2u uic
-  let tap_low = min(minimum(v(xdut.xbor.tap_rise)), minimum(v(xdut.xbor.b)))
-  let tap_high = max(maximum(v(xdut.xbor.tap_rise) - v(vdd)), maximum(v(xdut.xbor.b) - v(vdd)))
-  let wild = (tap_low lt -0.3) + (tap_high gt 0.5)
-  if wild gt 0
-    echo "no figure: a resistor chain of the block left the rails in both runs"
-    quit
-  end
-end
-echo "repeated_runs = $repeated"
+let stop = @vend[dc]
+set tend = "$&stop"
+let g = @vgrid[dc]
+set grid = "$&g"
+set finer = 0.2u
+.include benches/bor_run.spice
 let tslow = @vslow[dc]
 let tsettled = tslow + 110e-6
 let tend = @vend[dc]
-let opened = v(xdut.xbor.valid) - 0.5 * v(vdd)
+let opened = v(xbor.valid) - 0.5 * v(vdd)
 
 let vfinal = -1
 let tvalid = -1

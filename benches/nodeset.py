@@ -5,6 +5,9 @@
 """Solve the reference at tt, 3.6 V and -40, 27 and 125 C, and at 27 C and
 3.0 and 5.5 V, and write every loop node as a nodeset: quadratic in the
 parameter tnode (the temperature that the deck sets) and linear in {vdd}.
+Three files: the core's nets as the benches name them (xdut), the brown-out
+block's as they attach it (xbor), and the core's again for the bare core
+that the brown-out step bench carries beside it (xbare).
 Rerun after any change to the cells."""
 import os
 import pathlib
@@ -16,6 +19,7 @@ import tempfile
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 OUTPUT = ROOT / "benches" / "nodeset.spice"
 COMPARATOR = ROOT / "benches" / "nodeset_comparator.spice"
+BARE = ROOT / "benches" / "nodeset_bare.spice"
 CELLS = ["ptat_source", "vtp_source", "sum_mirror", "output_filter", "bravtr", "brownout"]
 VDD = 3.6
 TEMPS = (-40, 27, 125)
@@ -94,9 +98,23 @@ def fit(points):
     return a, b, c
 
 
-def render(runs, supplies, comparator=False):
-    title = ("nodeset_comparator.spice    Starting guesses for the brown-out block"
-             if comparator else "nodeset.spice    Starting guesses for the running state")
+def bare_name(name):
+    """A core net's name on the bare core xbare, whose PTAT bias nets are
+    bare_gate and bare_cas."""
+    if name in ("ptat_gate", "ptat_cas"):
+        return "bare_" + name[len("ptat_"):]
+    return "xbare." + name[len("xdut."):]
+
+
+TITLES = {
+    "core": "nodeset.spice    Starting guesses for the running state",
+    "comparator": "nodeset_comparator.spice    Starting guesses for the brown-out block",
+    "bare": "nodeset_bare.spice    Starting guesses for the bare core",
+}
+
+
+def render(runs, supplies, kind="core"):
+    title = TITLES[kind]
     out = ["* " + "=" * 78,
            f"* {title}",
            "* " + "=" * 78,
@@ -107,24 +125,27 @@ def render(runs, supplies, comparator=False):
            "* solution of the poly resistor model. These guesses only seed the solver,",
            "* and every bench still checks the state that it measures. A deck that",
            "* runs at another temperature sets tnode to it and resets.",
-           ".param tnode = 27"]
+           "* With uic, ngspice takes nodesets as initial values, so a power-up deck",
+           "* must not carry them."]
+    out.append("* tnode is that of nodeset.spice, which a deck includes first."
+               if kind == "bare" else ".param tnode = 27")
     every = list(runs.values()) + list(supplies.values())
     names = sorted(name for name in set.intersection(*(set(nodes) for nodes in every))
-                   if not FREE.search(name) and not CHAIN.search(name)
-                   and name.startswith("xbor.") == comparator)
+                   if not FREE.search(name) and not CHAIN.search(name))
+    names = [name for name in names if name.startswith("xbor.") == (kind == "comparator")]
     for name in names:
         a, b, c = fit([(temp, runs[temp][name]) for temp in TEMPS])
         low, high = (supplies[vdd][name] for vdd in SUPPLIES)
         slope = (high - low) / (SUPPLIES[1] - SUPPLIES[0])
         guess = (f"{{{a:.5f}{b:+.4e}*tnode{c:+.4e}*tnode*tnode"
                  f"{slope:+.4f}*(vdd-{VDD})}}")
-        out.append(f".nodeset v({name})={guess}")
-    if not comparator:
-        out += buffers()
+        out.append(f".nodeset v({bare_name(name) if kind == 'bare' else name})={guess}")
+    if kind != "comparator":
+        out += buffers("xbare" if kind == "bare" else "xdut")
     return "\n".join(out) + "\n"
 
 
-def buffers():
+def buffers(instance):
     """Logic levels of the trim buffers, from the parameter code.
 
     The buffer outputs sit exactly at quiet (vdd in DC) or at 0 V. Left to
@@ -134,8 +155,8 @@ def buffers():
     for bit in range(5):
         level = (f"(floor(code/{2 ** bit}+1e-3)"
                  f"-2*floor(code/{2 ** (bit + 1)}+1e-3))")
-        lines.append(f".nodeset v(xdut.xsum.trim{bit}_buf)={{vdd*{level}}}")
-        lines.append(f".nodeset v(xdut.xsum.trim{bit}_bar)={{vdd*(1-{level})}}")
+        lines.append(f".nodeset v({instance}.xsum.trim{bit}_buf)={{vdd*{level}}}")
+        lines.append(f".nodeset v({instance}.xsum.trim{bit}_bar)={{vdd*(1-{level})}}")
     return lines
 
 
@@ -159,9 +180,10 @@ def main():
     runs = {temp: solve(temp) for temp in TEMPS}
     supplies = {vdd: solve(27, vdd) for vdd in SUPPLIES}
     OUTPUT.write_text(render(runs, supplies))
-    COMPARATOR.write_text(render(runs, supplies, comparator=True))
-    print(f"nodeset.py: {len(runs[27])} nodes written to {OUTPUT.relative_to(ROOT)} "
-          f"and {COMPARATOR.relative_to(ROOT)}")
+    COMPARATOR.write_text(render(runs, supplies, "comparator"))
+    BARE.write_text(render(runs, supplies, "bare"))
+    print(f"nodeset.py: {len(runs[27])} nodes written to {OUTPUT.relative_to(ROOT)}, "
+          f"{COMPARATOR.relative_to(ROOT)} and {BARE.relative_to(ROOT)}")
 
 
 if __name__ == "__main__":

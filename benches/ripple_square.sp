@@ -1,4 +1,4 @@
-ripple_square: 200 mV, 1 MHz square ripple with 10 ns edges on VDD through 1 ohm after a start-up ramp
+ripple_square: 200 mV, 1 MHz square ripple with 10 ns edges on VDD through 1 ohm from the operating point
 * ==============================================================================
 * ripple_square.sp    VREF mean shift under square supply ripple
 * ==============================================================================
@@ -10,18 +10,21 @@ ripple_square: 200 mV, 1 MHz square ripple with 10 ns edges on VDD through 1 ohm
 
 * One period runs from the middle of a rising edge to the middle of the next,
 * so the ripple enters at 0 V and leaves the mean supply unchanged. It starts
-* at 400 us, when VREF has settled to within 0.003 % at slow_cold.
-vsup    ramp 0 pwl (0 0 10u {vdd})
+* at 50 us, 30 us after the first window. A start-up from 0 V would need
+* 400 us before VREF settled to within 0.003 % at slow_cold.
+vsup    ramp 0 dc {vdd}
 vsquare supply ramp pwl (0                                     0
 +                        {ripple_edge / 2}                     {ripple_pp / 2}
 +                        {0.5 / ripple_freq - ripple_edge / 2} {ripple_pp / 2}
 +                        {0.5 / ripple_freq + ripple_edge / 2} {-ripple_pp / 2}
 +                        {1 / ripple_freq - ripple_edge / 2}   {-ripple_pp / 2}
-+                        {1 / ripple_freq}                     0) r=0 td=400u
++                        {1 / ripple_freq}                     0) r=0 td=50u
 vlevel  level 0 dc {ripple_pp}
 .include benches/fixture.spice
 .include benches/comparator.spice
 .include cells/bravtr.spice
+.include benches/nodeset.spice
+.include benches/nodeset_comparator.spice
 
 .control
 set num_threads=1
@@ -29,7 +32,22 @@ save vref vdd level xdut.xptat.src1 xdut.xvtp.g5 xdut.vtap xdut.xsum.tap31
 option method=gear
 
 * ------------------------------------------------------------------------------
-* Start-up and ripple, within the physical range
+* Temperature for the nodesets
+* ------------------------------------------------------------------------------
+* An operating point gives the run's temperature, which an instance reports
+* only after an analysis. The run then starts from the operating point that
+* the nodesets seed at that temperature, and the checks below hold it to the
+* running state. With the brown-out block attached the operating point takes
+* more Newton steps from the nodesets than the default limit (design
+* failures, note 35).
+option itl1=1000
+op
+let tcircuit = @rsup[temp]
+alterparam tnode = $&tcircuit
+reset
+
+* ------------------------------------------------------------------------------
+* Ripple, within the physical range
 * ------------------------------------------------------------------------------
 * A run in which VREF, src1, g5, the tap or the ladder top leaves the rails by
 * more than 0.5 V has hit the runaway of the kit's res_xhigh_po model
@@ -38,7 +56,7 @@ option method=gear
 * -0.5 V.
 *
 * Each edge kicks the PTAT pair, and VREF's mean depends on how finely the
-* recovery after it is stepped, so the grid is 20 ns from the start. At
+* recovery after it is stepped, so the grid is 20 ns throughout. At
 * slow_cold a 0.2 us grid read the shift about 0.5 % larger than 20 ns did.
 set wild = 1
 set repeated = -1
@@ -51,7 +69,8 @@ foreach step 20n 10n
       stop when v($node) > 6
       stop when v($node) < -0.5
     end
-    tran 0.1u 600u 0 $step uic
+    option itl1=1000
+    tran 0.1u 250u 0 $step
     let top = v(vdd) + 0.5
     set wild = 0
     foreach node vref xdut.xptat.src1 xdut.xvtp.g5 xdut.vtap xdut.xsum.tap31
@@ -73,6 +92,7 @@ echo "repeated_runs = $repeated"
 * fails a test below, so a measure that failed prints no figure.
 let vr1 = v(vdd) - v(xdut.xptat.src1)
 let vr2 = v(vdd) - v(xdut.xvtp.g5)
+let vearly    = 0
 let vbefore   = 0
 let vlate     = 0
 let r1before  = 0
@@ -83,16 +103,17 @@ let vddbefore = 0
 let vddlate   = -1
 let vref_pp   = -1
 let vdd_pp    = -1
-meas tran vbefore   avg v(vref) from=380u to=400u
-meas tran vlate     avg v(vref) from=550u to=600u
-meas tran r1before  avg vr1     from=380u to=400u
-meas tran r1late    avg vr1     from=550u to=600u
-meas tran r2before  avg vr2     from=380u to=400u
-meas tran r2late    avg vr2     from=550u to=600u
-meas tran vddbefore avg v(vdd)  from=380u to=400u
-meas tran vddlate   avg v(vdd)  from=550u to=600u
-meas tran vref_pp   pp  v(vref) from=550u to=600u
-meas tran vdd_pp    pp  v(vdd)  from=550u to=600u
+meas tran vearly    avg v(vref) from=10u to=30u
+meas tran vbefore   avg v(vref) from=30u to=50u
+meas tran vlate     avg v(vref) from=200u to=250u
+meas tran r1before  avg vr1     from=30u to=50u
+meas tran r1late    avg vr1     from=200u to=250u
+meas tran r2before  avg vr2     from=30u to=50u
+meas tran r2late    avg vr2     from=200u to=250u
+meas tran vddbefore avg v(vdd)  from=30u to=50u
+meas tran vddlate   avg v(vdd)  from=200u to=250u
+meas tran vref_pp   pp  v(vref) from=200u to=250u
+meas tran vdd_pp    pp  v(vdd)  from=200u to=250u
 let amplitude = v(level)[0]
 
 * ------------------------------------------------------------------------------
@@ -127,6 +148,15 @@ if r2late < 0.5
   set live = 0
 end
 if vref_pp < 0
+  set live = 0
+end
+
+* The operating point must be the settled state: VREF may not move by more
+* than 0.005 %, a twentieth of the row's limit, between the two windows
+* before the ripple.
+let drift = 100 * (vbefore - vearly) / vbefore
+echo "drift_pct = $&drift"
+if abs(drift) > 0.005
   set live = 0
 end
 

@@ -13,6 +13,7 @@ vsup    supply 0 dc {vdd * (1 - ramp)} ac 1 pwl (0 0 10u {vdd})
 .include benches/comparator.spice
 .include cells/bravtr.spice
 .include benches/nodeset.spice
+.include benches/nodeset_comparator.spice
 
 .control
 set num_threads=1

@@ -447,7 +447,11 @@ slow_cold on a patched copy read 1.9e-8, met: the hold is reset by the
 detector too, so it still holds bor_n low wherever VREF has collapsed. The
 fault therefore also ties the hold's reset off.
 
-``make bor_slow``, bor_low's ramp at 0.1 V/ms at the three corners, was not
-run for the comparator as it now stands, so its record is still open. The
-records of section 5 were made before the comparator was attached and were
-not repeated with it.
+``make bor_slow``, bor_low's ramp from 3.6 V to 1.0 V and back at 0.1 V/ms
+on a 2 us grid at the three corners (comparator schematic on the extracted
+core, starting from the operating point), was run on 2026-12-25 and took
+362 s: the largest bor_n over vdd between 1.2 V and the lowest falling
+threshold read 7.1e-5 at tt, 5.9e-5 at slow_cold and 9.4e-5 at fast_hot,
+against at most 0.2, so bor_n stayed low through the slow brown-out at every
+corner. The records of section 5 were made before the comparator was
+attached and were not repeated with it.

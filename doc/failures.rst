@@ -482,3 +482,50 @@ rails, gives no figure if it leaves them again, as the reference's transient
 benches do for R3, and prints repeated_runs. With that check
 bor_recover at fast_hot repeated once and printed 1 (``signoff sim
 signoff/bravtr.toml bor_recover --corner fast_hot``).
+
+39. CI took 1912 s, over its 30-minute ceiling
+==============================================
+
+Seen in the CI run of the comparator's first build: ``make check`` took
+1612 s on this machine (8 cores, ``bash .ci/run`` 26 min 52 s) and 1912 s
+in the run that closed the build. Run times from the logs of that run: of
+9894 s of simulation, bor_ramp took 1753 s (34 runs), bor_release 1621 s,
+ripple_square 1281 s, line 753 s, trim 635 s and the other brown-out decks
+1650 s. Every brown-out deck powered up from 0 V and held 550 us before its
+disturbance, after a second power-up of 350 us at code 10000 to find the
+trim code, and the two ripple decks stepped a 300 us or 400 us start-up on
+the 25 ns or 20 ns grid of their ripple. Decks whose rows do not concern
+power-up now start from the operating point, seeded by the generated
+nodesets, and find the trim code from an operating point at code 10000:
+bor_ramp, bor_dip, bor_step, bor_low, bor_recover, ripple and
+ripple_square. bor_release, bor_powerup and bor_valid still power up from
+0 V, bor_release after that operating point. Each checks the state that it
+measures as before, and ripple_square also that VREF moves by no more than
+0.005 % between two windows before its ripple. Single runs at tt went from
+40 s to 27 s (bor_ramp), 185 s to 78 s (bor_dip), 418 s to 191 s
+(ripple_square) and 178 s to 41 s (ripple); the three corners and the
+mismatch samples are in the design review.
+
+Three traps met on the way. ngspice takes a nodeset as an initial value in
+a transient with uic, so a single 1 ns step with uic, tried for the run's
+temperature, stopped with a timestep too small at slow_cold; an operating
+point gives the temperature instead. With gminsteps set, ngspice used spice3
+gmin stepping, which failed at fast_hot and 3.0 V and left the dead state,
+where its default dynamic and true gmin stepping reached the running state;
+the decks set only itl1. And signoff maps a schematic name onto the
+extracted core only one instance below the deck (xdut.xptat.src1 to
+xdut.xptat_src1), so the core's nets inside bravtr_bor could carry no
+nodesets, and the operating point of bravtr_bor diverged in true gmin
+stepping in two of five mismatch samples. The brown-out decks therefore
+attach brownout beside bravtr as bravtr_bor does (benches/comparator.spice),
+and a test checks that the two wirings agree.
+
+40. The reference's start-up benches preset the comparator
+==========================================================
+
+Found while moving the brown-out decks to operating points:
+benches/comparator.spice included the comparator's nodesets, and ngspice
+applies nodesets as initial values under uic, so vref, startup, idd,
+line_step, ripple and ripple_square started the brown-out block at its
+running voltages while the supply started from 0 V. Only the decks that
+solve an operating point now include those nodesets.

@@ -1,5 +1,5 @@
 # ==============================================================================
-# test_bench_scripts.py    Headroom device list and nodeset fit
+# test_bench_scripts.py    Headroom device list, nodeset fit, bench wiring
 # ==============================================================================
 
 import sys
@@ -14,6 +14,33 @@ import headroom  # noqa: E402
 import nodeset  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
+
+
+def instances(text):
+    """Cell name to its instance's nets, for each line that places a cell."""
+    found = {}
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0][0] in "xX":
+            found[words[-1]] = words[1:-1]
+    return found
+
+
+def top_wiring(text):
+    """bravtr_bor's instances with its ports named as the fixture names them."""
+    ports = next(line.split()[2:] for line in text.splitlines()
+                 if line.lower().startswith(".subckt bravtr_bor"))
+    outside = {port: port for port in ports}
+    outside["vss"] = "0"
+    return {cell: [outside.get(net, net) for net in nets]
+            for cell, nets in instances(text).items()}
+
+
+def fixture_wiring():
+    text = ((ROOT / "benches" / "fixture.spice").read_text()
+            + (ROOT / "benches" / "comparator.spice").read_text())
+    return {cell: nets for cell, nets in instances(text).items()
+            if cell in ("bravtr", "brownout")}
 
 
 class HeadroomDevices(unittest.TestCase):
@@ -74,6 +101,35 @@ class NetNames(unittest.TestCase):
         plain = command_bench.deck_body("benches/tc.sp", False)
         self.assertIn("cells/bravtr.spice", plain)
         self.assertIn(".nodeset", plain)
+
+
+
+class BareNames(unittest.TestCase):
+    def test_core_nets_move_to_the_bare_core(self):
+        self.assertEqual(nodeset.bare_name("xdut.xptat.src1"), "xbare.xptat.src1")
+        self.assertEqual(nodeset.bare_name("xdut.vtp_cas"), "xbare.vtp_cas")
+
+    def test_bias_ports_take_the_bare_nets(self):
+        self.assertEqual(nodeset.bare_name("ptat_gate"), "bare_gate")
+        self.assertEqual(nodeset.bare_name("ptat_cas"), "bare_cas")
+
+
+class BenchWiring(unittest.TestCase):
+    """The benches attach brownout beside bravtr instead of placing bravtr_bor,
+    so the two wirings must agree."""
+
+    def test_fixture_wires_as_the_top_cell(self):
+        top = top_wiring((ROOT / "cells" / "bravtr_bor.spice").read_text())
+        self.assertEqual(top, fixture_wiring())
+
+    def test_swapped_bias_pins_are_told_apart(self):
+        swapped = top_wiring((CASES / "bravtr_bor_swapped.spice").read_text())
+        self.assertNotEqual(swapped, fixture_wiring())
+        self.assertEqual(swapped["bravtr"], fixture_wiring()["bravtr"])
+
+    def test_missing_top_cell_fails(self):
+        with self.assertRaises(StopIteration):
+            top_wiring("* no subcircuit here\n")
 
 
 if __name__ == "__main__":

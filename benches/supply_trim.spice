@@ -1,8 +1,8 @@
 * ==============================================================================
-* bor_fixture.spice    Brown-out fixture, supply, trim pins and loads
+* supply_trim.spice    Supply through 1 ohm and trim pins, for both fixtures
 * ==============================================================================
-* The deck that includes this file defines the supply from node supply to 0
-* and the parameter code (0 to 31, 16 is untrimmed).
+* Included by fixture.spice and bor_fixture.spice. The deck defines the supply
+* from node supply to 0 and the parameter code (0 to 31, 16 is untrimmed).
 
 * ------------------------------------------------------------------------------
 * Supply through 1 ohm
@@ -12,6 +12,8 @@ rsup    supply vdd 1
 * ------------------------------------------------------------------------------
 * Trim pins
 * ------------------------------------------------------------------------------
+* The trim bits follow vdd, as from a register on the same supply, so they
+* ramp with it during start-up. Each pin is driven through 1 kohm.
 vcode   code 0 dc {code}
 btrim4  bit4 0 v = v(vdd) * (floor(v(code) / 16 + 1e-3) - 2 * floor(v(code) / 32 + 1e-3))
 btrim3  bit3 0 v = v(vdd) * (floor(v(code) /  8 + 1e-3) - 2 * floor(v(code) / 16 + 1e-3))
@@ -23,10 +25,3 @@ rtrim3  bit3 trim3 1k
 rtrim2  bit2 trim2 1k
 rtrim1  bit1 trim1 1k
 rtrim0  bit0 trim0 1k
-
-* ------------------------------------------------------------------------------
-* Reference with comparator, and loads
-* ------------------------------------------------------------------------------
-xdut    vdd 0 trim4 trim3 trim2 trim1 trim0 vref bor_n bravtr_bor
-cload   vref 0 5p
-cbor    bor_n 0 0.1p

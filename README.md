@@ -145,9 +145,9 @@ The core measures 860 um by 209 um, 0.181 mm2 (signoff's figure bravtr.area_um2 
 
 `signoff` is the project's sign-off tool and must be on PATH, with ngspice and the sky130A kit under `$PDK_ROOT`. `signoff run signoff/bravtr.toml` runs every bench at tt, slow_cold and fast_hot on the extracted core, with 30 mismatch samples where a row asks for them, and prints its verdict on the last line. `signoff run signoff/bravtr_core.toml` checks the drawn core alone: DRC with the kit's KLayout deck and Magic's full rules, LVS with Magic and netgen, and the row vref_core. Only a last line of SIGNOFF PASS is signed off. `signoff/pending` lists the item transient_runaway, a limitation of the kit's models under which no check fails (doc/failures.rst, note 5), the item bravtr_core:spec:vref_core, whose bench now carries the comparator, which has no layout yet (met on the schematic; DRC, LVS and the layout fault passed in the same run of signoff/bravtr_core.toml), and the item comparator_dc_benches: the reference's DC benches run without the brown-out block, because their operating points with it attached did not converge reliably at slow_cold and fast_hot (note 35).
 
-The benches are plain ngspice decks in `benches/` (tc, vref, trim, line, psrr, ripple, ripple_square, line_step, startup, idd) and four command benches in Python (tc_rtc, loop, model, headroom). Each loads vref with 5 pF, feeds vdd through 1 ohm and the trim pins through 1 kohm, and prints no figure unless VREF and the voltages across R1 and R2 are in their operating windows. The transient and AC decks (vref, idd, startup, line_step, ripple, ripple_square, psrr, transfer) include `benches/comparator.spice`, which attaches the brown-out block to vref and the PTAT bias as bravtr_bor wires it, with 0.1 pF on bor_n. The start-up fault in `tests/faults/` changes both the schematic and the layout script, is entered twice in `signoff/bravtr.toml` and is caught by startup_vtp and idd; the layout fault, one unit of the VTP mirror without its drain strap, is entered in `signoff/bravtr_core.toml` and caught by lvs. The transient benches repeat a run on a finer grid only when VREF, src1, g5, the tap or the ladder top leaves the rails by more than 0.5 V, which the kit's models can cause (doc/failures.rst, note 5), and print how many runs they repeated. The model bench takes the model's parameters from block runs of the schematic cells at the corner in force, fits the supply transfer of the extracted core, runs `model/bravtr_model.sv` in Icarus on a 1 C grid and the extracted core on the same grid, and prints the rows model_agree and model_tc; the model fault types R1 at half its length in the schematic and is caught by model_tc (754.5 ppm/C with the fault in a run on a patched copy, `signoff sim signoff/bravtr.toml model --corner tt`). The project row vtp_loop_pm holds the phase margin of the M5-M6 loop at 45 degrees or more at every corner. The project rows trim_top and trim_bottom and two goals hold the trim coverage: a part 4 sigma low or high at any corner must still reach within 1 % of 0.80 V at an end code.
+The benches are plain ngspice decks in `benches/` (tc, vref, trim, line, psrr, ripple, ripple_square, line_step, startup, idd) and four command benches in Python (tc_rtc, loop, model, headroom). Each loads vref with 5 pF, feeds vdd through 1 ohm and the trim pins through 1 kohm, and prints no figure unless VREF and the voltages across R1 and R2 are in their operating windows. The transient and AC decks (vref, idd, startup, line_step, ripple, ripple_square, psrr, transfer) include `benches/comparator.spice`, which attaches the brown-out block to vref and the PTAT bias as bravtr_bor wires it, with 0.1 pF on bor_n. vref, idd, startup and line_step power up from 0 V; ripple and ripple_square start from the operating point, seeded by the nodesets that `benches/nodeset.py` writes, and ripple_square checks that VREF is settled before its ripple. The start-up fault in `tests/faults/` changes both the schematic and the layout script, is entered twice in `signoff/bravtr.toml` and is caught by startup_vtp and idd; the layout fault, one unit of the VTP mirror without its drain strap, is entered in `signoff/bravtr_core.toml` and caught by lvs. The transient benches repeat a run on a finer grid only when VREF, src1, g5, the tap or the ladder top leaves the rails by more than 0.5 V, which the kit's models can cause (doc/failures.rst, note 5), and print how many runs they repeated. The model bench takes the model's parameters from block runs of the schematic cells at the corner in force, fits the supply transfer of the extracted core, runs `model/bravtr_model.sv` in Icarus on a 1 C grid and the extracted core on the same grid, and prints the rows model_agree and model_tc; the model fault types R1 at half its length in the schematic and is caught by model_tc (754.5 ppm/C with the fault in a run on a patched copy, `signoff sim signoff/bravtr.toml model --corner tt`). The project row vtp_loop_pm holds the phase margin of the M5-M6 loop at 45 degrees or more at every corner. The project rows trim_top and trim_bottom and two goals hold the trim coverage: a part 4 sigma low or high at any corner must still reach within 1 % of 0.80 V at an end code.
 
-The brown-out comparator's rows are project rows of `signoff/bravtr.toml`, each from a plain deck on bravtr_bor (`benches/bor_*.sp`, with `benches/bor_fixture.spice`): bor_ramp gives both thresholds and the hysteresis from one ramp that is slow only within 3 % of each threshold, bor_release, bor_dip, bor_step (response, VREF kick against a bare core in the same deck, and the block's current), bor_low, bor_recover, bor_powerup and bor_valid. Where a row needs the trimmed code, the deck runs 350 us at code 10000, takes the code nearest 0.800 V from that VREF and the ladder's ratio, and runs again with that code on the pins from power-up. Every deck prints no figure unless the reference is live and bor_n was high before a disturbance whose effect it counts. The planted fault `tests/faults/bor_valid_left_out.patch` leaves the reference-valid detector out of the block's output logic and is caught by bor_low.
+The brown-out comparator's rows are project rows of `signoff/bravtr.toml`, each from a plain deck (`benches/bor_*.sp`) on the extracted core with the block attached by `benches/comparator.spice` as bravtr_bor wires it, so that signoff maps the core's inner nets and their nodesets onto the extracted core; a test checks that the two wirings agree. bor_ramp gives both thresholds and the hysteresis from one ramp that is slow only within 3 % of each threshold; the others are bor_release, bor_dip, bor_step (response, VREF kick against a bare core in the same deck, and the block's current), bor_low, bor_recover, bor_powerup and bor_valid. Where a row needs the trimmed code, the deck solves the operating point at code 10000 and takes the code nearest 0.800 V from that VREF and the ladder's ratio (`benches/bor_start.spice`). bor_release, bor_powerup and bor_valid then power up from 0 V with the code on the pins; the others start from the operating point, bor_n released, and hold the supply for 60 us before their disturbance. Every deck prints no figure unless the reference is live and bor_n was high before a disturbance whose effect it counts, and repeats its run once on a finer grid where a resistor chain of the block left the rails (`benches/bor_run.spice`). The planted fault `tests/faults/bor_valid_left_out.patch` leaves the reference-valid detector out of the block's output logic and is caught by bor_low.
 
 On a fresh machine, two commands are used:
 
@@ -156,7 +156,7 @@ On a fresh machine, two commands are used:
 | `make` | Builds the layout, runs every bench at the typical corner on the extracted core in one parallel `signoff sim` call (`JOBS` runs at once, all cores by default, without the mismatch rows) and prints a table of the figures |
 | `make check` | Runs the project's tests and the model's Icarus testbench, builds the layout, then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending` |
 
-`bash .ci/run` installs what the checks need and calls `make check`; on this machine `bash .ci/run` took 20 min 20 s in the run above, on 8 cores, and 26 min 52 s in a later run on a fresh clone after the brown-out decks gained their check of the resistor chains (both configurations as in that run: bravtr SIGNOFF PASS, bravtr_core SIGNOFF OPEN on the pending row vref_core). `make model` runs the model's self-checking testbench alone, and `make datasheet` draws the datasheet's plots from the sign-off run that `make check` leaves in `build/signoff/bravtr`; it needs matplotlib (`python3 -m pip install matplotlib`), which CI does not install. Records outside CI are `make kit` (kit bench, doc/kit.rst), `make headroom` (VDS less VDSAT of every analog MOS at slow_cold, 3.0 V, schematic), `make isub` (substrate current of the output cascodes at 5.5 V, schematic), `make crossings` (start-up at the process and resistor crossings, extracted), `make square` (square ripple at 300 kHz and 3 MHz, extracted), `make steps` (2.5 V supply steps in 100 ns, extracted), `make transfer` (supply transfer to the tap, and the 1 Hz rejection at fast_hot at 4.0 and 5.5 V, extracted), `make bor_slow` (bor_low's deep ramp at 0.1 V/ms at the three corners, the comparator as a schematic on the extracted core), and `make nodeset`, which rewrites `benches/nodeset.spice` and `benches/nodeset_comparator.spice` after a change to the cells. Their latest results are in doc/design_review.rst.
+`bash .ci/run` installs what the checks need and calls `make check`; on this machine `bash .ci/run` took 20 min 20 s in the run above, on 8 cores, and 26 min 52 s in a later run on a fresh clone after the brown-out decks gained their check of the resistor chains (both configurations as in that run: bravtr SIGNOFF PASS, bravtr_core SIGNOFF OPEN on the pending row vref_core). `make model` runs the model's self-checking testbench alone, and `make datasheet` draws the datasheet's plots from the sign-off run that `make check` leaves in `build/signoff/bravtr`; it needs matplotlib (`python3 -m pip install matplotlib`), which CI does not install. Records outside CI are `make kit` (kit bench, doc/kit.rst), `make headroom` (VDS less VDSAT of every analog MOS at slow_cold, 3.0 V, schematic), `make isub` (substrate current of the output cascodes at 5.5 V, schematic), `make crossings` (start-up at the process and resistor crossings, extracted), `make square` (square ripple at 300 kHz and 3 MHz, extracted), `make steps` (2.5 V supply steps in 100 ns, extracted), `make transfer` (supply transfer to the tap, and the 1 Hz rejection at fast_hot at 4.0 and 5.5 V, extracted), `make bor_slow` (bor_low's deep ramp at 0.1 V/ms at the three corners, the comparator as a schematic on the extracted core), and `make nodeset`, which rewrites `benches/nodeset.spice`, `benches/nodeset_comparator.spice` and `benches/nodeset_bare.spice` after a change to the cells. Their latest results are in doc/design_review.rst.
 
 The state of each view is given in this table.
 
