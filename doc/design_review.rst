@@ -374,7 +374,8 @@ cascode, sits 13 mV below its saturation voltage.
 
 The brown-out comparator of the plan is built as the schematic leaf brownout,
 with estimated wire loads, beside the extracted core, and bravtr_bor wires
-the two. R21 to R25, from the review of the plan's section on the
+the two; the benches attach the block as bravtr_bor does
+(benches/comparator.spice). R21 to R25, from the review of the plan's section on the
 comparator, are listed here with their tests. Results are from the CI run of
 ``signoff run signoff/bravtr.toml``, the comparator as a schematic on the
 extracted core, unless another command is named. Figures at tt, slow_cold
@@ -408,7 +409,7 @@ and fast_hot are given in that order.
        1 MHz square ripple). bor_dip met: no edge of bor_n for a 1 us dip to
        2.6 V or for the ripple at 3.0 V. bor_fall 2.791, 2.793, 2.788 V and bor_rise
        2.908, 2.914, 2.902 V; over 30 samples at tt 2.775 to 2.819 V and
-       2.893 to 2.939 V; bor_hyst 117.0, 120.5, 113.4 mV.
+       2.893 to 2.939 V; bor_hyst 117.2, 120.5, 113.4 mV.
    * - R23
      - The reference-valid detector's window is narrow and it had no
        deglitch.
@@ -417,7 +418,9 @@ and fast_hot are given in that order.
        threshold falls towards fast_hot as VREF's 2 % point does, and a
        deglitch charged by bias currents only.
      - bor_valid met: VREF 0.10, 0.04, 0.60 % from its final value where the
-       detector releases. bor_dip met. bor_low met, 2.5e-06 worst.
+       detector releases. bor_dip met. bor_low met, 2.4e-04 worst (bor_n
+       over vdd; 2.5e-06 in the run before the decks started from the
+       operating point).
    * - R24
      - The comparator's input couples vdd into vref.
      - medium
@@ -432,13 +435,21 @@ and fast_hot are given in that order.
      - The brown-out rows would not fit the CI budget.
      - medium
      - Corner rows and sample rows at tt apart; one ramp, slow only near the
-       thresholds, gives both thresholds and the hysteresis; bor_release
-       finds its code without ripple; the slow leg of bor_low is a make
-       target; the fault is aimed at bor_low at 1 V/ms.
-     - The CI run (``bash .ci/run`` on a fresh clone) took
-       20 min 20 s on 8 cores, and a later run, after the brown-out decks gained
-       their check of the resistor chains, 26 min 52 s. Both are within the
-       30 minutes allowed and above the 20 minutes aimed at.
+       thresholds, gives both thresholds and the hysteresis; every deck
+       finds its code from an operating point at code 10000, and the decks
+       whose rows do not concern power-up, the two ripple decks of the
+       reference among them, start from the operating point (design
+       failures, note 39); the slow leg of bor_low is a make target; the
+       fault is aimed at bor_low at 1 V/ms.
+     - Before that change the CI run took 26 min 52 s on this machine and
+       1912 s where the build was closed, over the 30 minutes allowed. The
+       CI run after it (``bash .ci/run`` on a fresh clone, 8 cores) took
+       15 min 39 s, ``make check`` 939 s, with 5472 s of simulation in the
+       spec group against 9894 s before; bravtr ended SIGNOFF PASS, with
+       every row met and the four faults caught. ``make``, every bench at
+       tt in one parallel ``signoff sim`` call, took 5 min 29 s on a fresh
+       clone (6 min 46 s at review, before the brown-out benches existed);
+       bor_release, which powers up under ripple, is its longest run.
 
 The planted fault leaves the reference-valid detector out of the block's
 output logic, and bor_low catches it (the faults group of the same run).

@@ -96,10 +96,10 @@ The table below is `build/signoff/bravtr/spec/table.md` of the CI run, `bash .ci
 | Smallest VREF step between adjacent trim codes, so every code raises VREF | at least 0.1 | 0.78367 | % | fast_hot | 0.78367 | 0.7844 | met, extracted |
 | Line regulation, DC, 3.0 to 5.5 V | at most 0.5 | 0.032419 | %/V | fast_hot temp=125 | 0.020179 | 0.032419 | met, extracted |
 | Ripple rejection at 1 MHz, AC sweep, output filter included | at least 40 | 66.844 | dB | slow_cold | 66.844 | 68.013 | met, extracted |
-| Ripple rejection at 1 MHz, 100 mV sine on VDD through 1 ohm | at least 40 | 67.121 | dB | slow_cold | 67.121 | 68.59 | met, extracted |
+| Ripple rejection at 1 MHz, 100 mV sine on VDD through 1 ohm | at least 40 | 66.904 | dB | slow_cold | 66.904 | 68.396 | met, extracted |
 | Ripple rejection at 10 MHz, AC sweep (stretch) | at least 50 | 75.602 | dB | fast_hot | 75.602 | 80.522 | met (stretch), extracted |
-| Supply current after start-up, 3.6 V, 27 C, typical; below 2 uA both loops are off | at least 2, at most 16 | 9.5371 | uA | tt | 9.5371 | 9.5371 | met, extracted |
-| VREF within 1 % of its final value after VDD ramps 0 to 3.0 V in 10 us | at most 300 | 224.88 | us | slow_cold vdd=3.0 | 134.47 | 224.88 | met, extracted |
+| Supply current after start-up, 3.6 V, 27 C, typical; below 2 uA both loops are off | at least 2, at most 16 | 9.5389 | uA | tt | 9.5389 | 9.5389 | met, extracted |
+| VREF within 1 % of its final value after VDD ramps 0 to 3.0 V in 10 us | at most 300 | 224.85 | us | slow_cold vdd=3.0 | 134.7 | 224.85 | met, extracted |
 | PTAT loop out of its zero-current state after the ramp (voltage across R1) | at least 20 | 63.403 | mV | slow_cold vdd=3.0 | 63.403 | 96.456 | met, extracted |
 | VTP loop out of its zero-current state after the ramp (voltage across R2) | at least 0.5 | 0.63721 | V | fast_hot vdd=3.0 | 0.63721 | 1.0706 | met, extracted |
 | Model against transistors, VREF from -40 to 125 C, 3.6 V, untrimmed, every corner | at most 0.5 | 0.0517 | % | fast_hot vdd=3.6 | 0.041 | 0.0517 | met, model against extracted |
@@ -111,33 +111,33 @@ The table below is `build/signoff/bravtr/spec/table.md` of the CI run, `bash .ci
 | Temperature coefficient, reference-library resistor coefficient restored, typical (stretch) | at most 100 | 36.179 | ppm/C | tt vdd=3.6 | 36.179 | 36.179 | met (stretch), extracted |
 | Worst ripple rejection from 1 Hz to 100 MHz, AC sweep, codes 00000, 10000 and 11111, every corner | at least 40 | 51.475 | dB | slow_cold code=31 | 51.475 | 54.954 | met, extracted |
 | Worst ripple rejection from 1 Hz to 100 MHz, AC sweep, codes 00000, 10000 and 11111, every corner, design target | at least 50 | 51.475 | dB | slow_cold code=31 | 51.475 | 54.954 | met, extracted |
-| VREF mean shift under 200 mV of 1 MHz square ripple with 10 ns edges on VDD, every corner | at most 0.1 | 0.055362 | % | fast_hot | 0.041745 | 0.055362 | met, extracted |
+| VREF mean shift under 200 mV of 1 MHz square ripple with 10 ns edges on VDD, every corner | at most 0.1 | 0.051342 | % | slow_cold | 0.032693 | 0.051342 | met, extracted |
 | Largest VREF slope between supply points 0.1 V apart, 3.0 to 5.5 V, every corner and temperature | at most 0.5 | 0.12477 | %/V | fast_hot temp=125 | 0.037818 | 0.12477 | met, extracted |
-| VREF deviation from its value before a 1 V supply step in 1 us and the step back, every corner | at most 1 | 0.27729 | % | fast_hot | 0.22419 | 0.27729 | met, extracted |
+| VREF deviation from its value before a 1 V supply step in 1 us and the step back, every corner | at most 1 | 0.27729 | % | fast_hot | 0.22412 | 0.27729 | met, extracted |
 | VREF at code 11111 over 0.80 V, 3.6 V, 27 C, every corner | at least 0.99 | 1.096 |  | fast_hot temp=27 vdd=3.6 | 1.096 | 1.135 | met, extracted |
 | VREF at code 00000 over 0.80 V, 3.6 V, 27 C, every corner | at most 1.01 | 0.88891 |  | slow_cold temp=27 vdd=3.6 | 0.85829 | 0.88891 | met, extracted |
-| Falling brown-out threshold at the trimmed code, times 0.800 V over VREF at the trip, every corner | at least 2.758, at most 2.842 | 2.7882 | V | fast_hot vdd=3.6 | 2.7882 | 2.7935 | met, schematic comparator on the extracted core |
-| Falling brown-out threshold as bor_fall, 30 mismatch samples, typical | at least 2.758, at most 2.842 | 2.7751 | V | tt vdd=3.6 sample 19 | 2.7751 | 2.8188 | met, schematic comparator on the extracted core |
-| Rising brown-out threshold at the trimmed code, times 0.800 V over VREF at the trip, every corner | at least 2.8565, at most 2.9435 | 2.914 | V | slow_cold vdd=3.6 | 2.9017 | 2.914 | met, schematic comparator on the extracted core |
-| Rising brown-out threshold as bor_rise, 30 mismatch samples, typical | at least 2.8565, at most 2.9435 | 2.9387 | V | tt vdd=3.6 sample 23 | 2.8927 | 2.9387 | met, schematic comparator on the extracted core |
-| Rising less falling brown-out threshold, both scaled to 0.800 V, every corner | at least 70, at most 130 | 120.54 | mV | slow_cold vdd=3.6 | 113.41 | 120.54 | met, schematic comparator on the extracted core |
-| Falling brown-out threshold at code 10000, supply at the trip, typical | at least 2.744, at most 2.856 | 2.7853 | V | tt search=0 vdd=3.6 | 2.7853 | 2.7853 | met, schematic comparator on the extracted core |
+| Falling brown-out threshold at the trimmed code, times 0.800 V over VREF at the trip, every corner | at least 2.758, at most 2.842 | 2.7882 | V | fast_hot vdd=3.6 | 2.7882 | 2.7934 | met, schematic comparator on the extracted core |
+| Falling brown-out threshold as bor_fall, 30 mismatch samples, typical | at least 2.758, at most 2.842 | 2.775 | V | tt vdd=3.6 sample 19 | 2.775 | 2.8188 | met, schematic comparator on the extracted core |
+| Rising brown-out threshold at the trimmed code, times 0.800 V over VREF at the trip, every corner | at least 2.8565, at most 2.9435 | 2.9139 | V | slow_cold vdd=3.6 | 2.9016 | 2.9139 | met, schematic comparator on the extracted core |
+| Rising brown-out threshold as bor_rise, 30 mismatch samples, typical | at least 2.8565, at most 2.9435 | 2.9387 | V | tt vdd=3.6 sample 23 | 2.8926 | 2.9387 | met, schematic comparator on the extracted core |
+| Rising less falling brown-out threshold, both scaled to 0.800 V, every corner | at least 70, at most 130 | 120.52 | mV | slow_cold vdd=3.6 | 113.41 | 120.52 | met, schematic comparator on the extracted core |
+| Falling brown-out threshold at code 10000, supply at the trip, typical | at least 2.744, at most 2.856 | 2.7855 | V | tt search=0 vdd=3.6 | 2.7855 | 2.7855 | met, schematic comparator on the extracted core |
 | bor_n high over the last 100 us at 3.0 V with 200 mV of 1 MHz square ripple from power-up, trimmed code, every corner | at least 1 | 1 |  | tt vdd=3.0 | 1 | 1 | met, schematic comparator on the extracted core |
-| Delay from vdd crossing 2.6 V to bor_n falling, supply stepped 3.3 to 2.6 V in 1 us, every corner | at most 20 | 7.1509 | us | fast_hot vdd=3.3 | 6.7648 | 7.1509 | met, schematic comparator on the extracted core |
+| Delay from vdd crossing 2.6 V to bor_n falling, supply stepped 3.3 to 2.6 V in 1 us, every corner | at most 20 | 7.2637 | us | fast_hot vdd=3.3 | 6.722 | 7.2637 | met, schematic comparator on the extracted core |
 | Edges of bor_n for a 1 us dip from 3.3 to 2.6 V and for 200 mV of 1 MHz square ripple at 3.0 V, trimmed code, every corner | at most 0 | 0 |  | tt vdd=3.3 | 0 | 0 | met, schematic comparator on the extracted core |
-| Largest bor_n over vdd between 1.2 V and the lowest falling threshold, 3.6 to 1.0 to 3.6 V at 1 V/ms, every corner | at most 0.2 | 2.4737e-06 |  | tt vdd=3.6 | 2.8688e-08 | 2.4737e-06 | met, schematic comparator on the extracted core |
+| Largest bor_n over vdd between 1.2 V and the lowest falling threshold, 3.6 to 1.0 to 3.6 V at 1 V/ms, every corner | at most 0.2 | 0.00024048 |  | fast_hot vdd=3.6 | 0.00013579 | 0.00024048 | met, schematic comparator on the extracted core |
 | bor_n high again within 500 us of vdd returning to 3.0 V from 1.5 V, with VREF within 2 %, trimmed code, every corner | at least 1 | 1 |  | tt vdd=3.6 | 1 | 1 | met, schematic comparator on the extracted core |
-| Release of bor_n after vdd ramps 0 to 3.6 V in 10 us, every corner | at most 500 | 403.59 | us | slow_cold vdd=3.6 | 138.84 | 403.59 | met, schematic comparator on the extracted core |
-| VREF's distance from its final value at the release of bor_n after a 10 us ramp to 3.6 V, every corner | at most 2 | 0.58835 | % | fast_hot vdd=3.6 | 0.0007671 | 0.58835 | met, schematic comparator on the extracted core |
-| VREF's distance from its final value where the reference-valid detector releases, vdd rising at 0.5 V/ms, every corner | at most 2 | 0.60256 | % | fast_hot vdd=3.6 | 0.039039 | 0.60256 | met, schematic comparator on the extracted core |
-| Supply current of the brown-out comparator, bravtr_bor less a bare core on the same supply, 3.6 V, typical | at most 1.5 | 1.1138 | uA | tt vdd=3.6 | 1.1138 | 1.1138 | met, schematic comparator on the extracted core |
-| Largest VREF difference between bravtr_bor and a bare core on the same supply, through a 3.3 to 2.6 V step in 1 us, every corner | at most 1 | 0.24995 | mV | fast_hot vdd=3.3 | 0.21719 | 0.24995 | met, schematic comparator on the extracted core |
+| Release of bor_n after vdd ramps 0 to 3.6 V in 10 us, every corner | at most 500 | 403.59 | us | slow_cold vdd=3.6 | 138.86 | 403.59 | met, schematic comparator on the extracted core |
+| VREF's distance from its final value at the release of bor_n after a 10 us ramp to 3.6 V, every corner | at most 2 | 0.58776 | % | fast_hot vdd=3.6 | 0.0007671 | 0.58776 | met, schematic comparator on the extracted core |
+| VREF's distance from its final value where the reference-valid detector releases, vdd rising at 0.5 V/ms, every corner | at most 2 | 0.60158 | % | fast_hot vdd=3.6 | 0.039052 | 0.60158 | met, schematic comparator on the extracted core |
+| Supply current of the brown-out comparator, bravtr_bor less a bare core on the same supply, 3.6 V, typical | at most 1.5 | 1.0994 | uA | tt vdd=3.6 | 1.0994 | 1.0994 | met, schematic comparator on the extracted core |
+| Largest VREF difference between bravtr_bor and a bare core on the same supply, through a 3.3 to 2.6 V step in 1 us, every corner | at most 1 | 0.25043 | mV | fast_hot vdd=3.3 | 0.21718 | 0.25043 | met, schematic comparator on the extracted core |
 
-The goals of the same run, which add 4 sigma of mismatch to the end codes, read trim_cover_low = 1.0259 (at least 0.99) and trim_cover_high = 0.94574 (at most 1.01).
+The goals of the same run, which add 4 sigma of mismatch to the end codes, read trim_cover_low = 1.0254 (at least 0.99) and trim_cover_high = 0.94615 (at most 1.01).
 
 ngspice applies no temperature coefficient to the kit's res_xhigh_po body, while the kit states it twice: -2.47e-3 per C in its combined library and -1.47e-3 per C in its reference library. Silicon lies between the two, so the design is centred between them (72.2 and 36.2 ppm/C at tt), and the figure on ngspice's coefficient-free resistor is 96.3 ppm/C (tc_typ).
 
-The rows psrr_band_50 and ripple_square hold the reference beside a switching buck controller: with the brown-out comparator attached the worst rejection from 1 Hz to 100 MHz is 51.5 dB (slow_cold code=31), and 200 mV of 1 MHz square ripple with 10 ns edges moves VREF's mean by at most 0.055 % (fast_hot). The records made outside CI for the same repairs are in doc/design_review.rst, section 5.
+The rows psrr_band_50 and ripple_square hold the reference beside a switching buck controller: with the brown-out comparator attached the worst rejection from 1 Hz to 100 MHz is 51.5 dB (slow_cold code=31), and 200 mV of 1 MHz square ripple with 10 ns edges moves VREF's mean by at most 0.051 % (slow_cold). The records made outside CI for the same repairs are in doc/design_review.rst, section 5.
 
 The core measures 860 um by 209 um, 0.181 mm2 (signoff's figure bravtr.area_um2 = 180580 um2 in the CI run of signoff/bravtr_core.toml). The picture `doc/layout.png` is drawn by `doc/layout_png.py` from the built GDS and names the three pieces.
 
@@ -156,7 +156,7 @@ On a fresh machine, two commands are used:
 | `make` | Builds the layout, runs every bench at the typical corner on the extracted core in one parallel `signoff sim` call (`JOBS` runs at once, all cores by default, without the mismatch rows) and prints a table of the figures |
 | `make check` | Runs the project's tests and the model's Icarus testbench, builds the layout, then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending` |
 
-`bash .ci/run` installs what the checks need and calls `make check`; on this machine `bash .ci/run` took 20 min 20 s in the run above, on 8 cores, and 26 min 52 s in a later run on a fresh clone after the brown-out decks gained their check of the resistor chains (both configurations as in that run: bravtr SIGNOFF PASS, bravtr_core SIGNOFF OPEN on the pending row vref_core). `make model` runs the model's self-checking testbench alone, and `make datasheet` draws the datasheet's plots from the sign-off run that `make check` leaves in `build/signoff/bravtr`; it needs matplotlib (`python3 -m pip install matplotlib`), which CI does not install. Records outside CI are `make kit` (kit bench, doc/kit.rst), `make headroom` (VDS less VDSAT of every analog MOS at slow_cold, 3.0 V, schematic), `make isub` (substrate current of the output cascodes at 5.5 V, schematic), `make crossings` (start-up at the process and resistor crossings, extracted), `make square` (square ripple at 300 kHz and 3 MHz, extracted), `make steps` (2.5 V supply steps in 100 ns, extracted), `make transfer` (supply transfer to the tap, and the 1 Hz rejection at fast_hot at 4.0 and 5.5 V, extracted), `make bor_slow` (bor_low's deep ramp at 0.1 V/ms at the three corners, the comparator as a schematic on the extracted core), and `make nodeset`, which rewrites `benches/nodeset.spice`, `benches/nodeset_comparator.spice` and `benches/nodeset_bare.spice` after a change to the cells. Their latest results are in doc/design_review.rst.
+`bash .ci/run` installs what the checks need and calls `make check`; on this machine `bash .ci/run` took 15 min 39 s in the run above, on a fresh clone with 8 cores (`make check` 939 s; bravtr SIGNOFF PASS, bravtr_core SIGNOFF OPEN on the pending row vref_core), and `make` took 5 min 29 s on another fresh clone, where its longest run, bor_release, sets the time. `make model` runs the model's self-checking testbench alone, and `make datasheet` draws the datasheet's plots from the sign-off run that `make check` leaves in `build/signoff/bravtr`; it needs matplotlib (`python3 -m pip install matplotlib`), which CI does not install. Records outside CI are `make kit` (kit bench, doc/kit.rst), `make headroom` (VDS less VDSAT of every analog MOS at slow_cold, 3.0 V, schematic), `make isub` (substrate current of the output cascodes at 5.5 V, schematic), `make crossings` (start-up at the process and resistor crossings, extracted), `make square` (square ripple at 300 kHz and 3 MHz, extracted), `make steps` (2.5 V supply steps in 100 ns, extracted), `make transfer` (supply transfer to the tap, and the 1 Hz rejection at fast_hot at 4.0 and 5.5 V, extracted), `make bor_slow` (bor_low's deep ramp at 0.1 V/ms at the three corners, the comparator as a schematic on the extracted core), and `make nodeset`, which rewrites `benches/nodeset.spice`, `benches/nodeset_comparator.spice` and `benches/nodeset_bare.spice` after a change to the cells. Their latest results are in doc/design_review.rst.
 
 The state of each view is given in this table.
 

@@ -219,22 +219,22 @@ The brown-out comparator holds bor_n low while the supply is too low for the ref
 
 The trim code moves both thresholds with VREF, so the final code must be on the trim pins from power-up, from fuses or straps that are sensed without bor_n. At code 10000 the falling threshold at tt is 2.785 V (bor_centre).
 
-The comparator's figures are given in this table. Each comes from the CI run with the comparator as a schematic, with estimated wire loads, on the extracted core; min and max are over the three corners unless the conditions fix a corner.
+The comparator's figures are given in this table. Each comes from the CI run of 2026-12-25 whose time README section 4 gives, with the comparator as a schematic, with estimated wire loads, on the extracted core; min and max are over the three corners unless the conditions fix a corner.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
 | Falling threshold, scaled to 0.800 V by VREF at the trip | trimmed code, vdd falling at 1 V/ms near it | 2.788 | 2.791 | 2.793 | V | comparator schematic on the extracted core, bor_fall |
 | Rising threshold, scaled likewise | trimmed code, vdd rising at 1 V/ms near it | 2.902 | 2.908 | 2.914 | V | comparator schematic on the extracted core, bor_rise |
-| Hysteresis | rising less falling | 113.4 | 117.0 | 120.5 | mV | comparator schematic on the extracted core, bor_hyst |
-| Falling threshold, 30 mismatch samples | tt, trimmed code | 2.775 | None | 2.819 | V | comparator schematic on the extracted core, bor_fall_mc |
-| Rising threshold, 30 mismatch samples | tt, trimmed code | 2.893 | None | 2.939 | V | comparator schematic on the extracted core, bor_rise_mc |
-| Response | vdd 3.3 to 2.6 V in 1 us, from the 2.6 V crossing | 6.76 | 7.04 | 7.15 | us | comparator schematic on the extracted core, bor_response |
-| Release after power-up | vdd 0 to 3.6 V in 10 us | 139 | 242 | 404 | us | comparator schematic on the extracted core, bor_powerup |
+| Hysteresis | rising less falling | 113.4 | 117.2 | 120.5 | mV | comparator schematic on the extracted core, bor_hyst |
+| Falling threshold, 30 mismatch samples | tt, trimmed code; typ is the samples' mean | 2.775 | 2.793 | 2.819 | V | comparator schematic on the extracted core, bor_fall_mc |
+| Rising threshold, 30 mismatch samples | tt, trimmed code; typ is the samples' mean | 2.893 | 2.910 | 2.939 | V | comparator schematic on the extracted core, bor_rise_mc |
+| Response | vdd 3.3 to 2.6 V in 1 us, from the 2.6 V crossing | 6.72 | 7.05 | 7.26 | us | comparator schematic on the extracted core, bor_response |
+| Release after power-up | vdd 0 to 3.6 V in 10 us | 139 | 241 | 404 | us | comparator schematic on the extracted core, bor_powerup |
 | VREF from its final value at release | as above | 0.00 | 0.05 | 0.59 | % | comparator schematic on the extracted core, bor_powerup_vref |
 | VREF from its final value where the detector releases | vdd rising at 0.5 V/ms | 0.04 | 0.10 | 0.60 | % | comparator schematic on the extracted core, bor_valid |
 | Largest VREF difference from a bare core | through the 3.3 to 2.6 V step | 0.217 | 0.227 | 0.250 | mV | comparator schematic on the extracted core, bor_vref_kick |
 
-The comparator draws 1.114 uA at tt, 3.6 V, 27 C (bor_iq, bravtr_bor less a bare core in one deck), so the supply current of section 11, which the idd bench takes with the comparator attached, includes it. bor_n stays high at 3.0 V with 200 mV of 1 MHz square ripple (bor_release), does not move for a 1 us dip to 2.6 V or for that ripple (bor_dip), and stays at or below 2.5e-06 of vdd from 1.2 V up to the falling threshold on a 3.6 to 1.0 to 3.6 V ramp at 1 V/ms (bor_low).
+The comparator draws 1.099 uA at tt, 3.6 V, 27 C (bor_iq, the reference with the comparator attached as bravtr_bor wires it, less a bare core in one deck), so the supply current of section 11, which the idd bench takes with the comparator attached, includes it. bor_n stays high at 3.0 V with 200 mV of 1 MHz square ripple (bor_release), does not move for a 1 us dip to 2.6 V or for that ripple (bor_dip), and stays at or below 0.00024 of vdd from 1.2 V up to the falling threshold on a 3.6 to 1.0 to 3.6 V ramp at 1 V/ms (bor_low).
 
 ## 15 Not measured
 
