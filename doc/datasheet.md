@@ -2,7 +2,7 @@
 
 Bravtr is an always-on 0.80 V voltage reference for a battery power-management chip on SKY130. It runs from 3.0 to 5.5 V, draws about 8 uA and is built from g5v0d10v5 MOS transistors, res_xhigh_po resistors and cap_mim_m3_1 capacitors only. A 5-bit trim code scales VREF by about ±12 % in steps of 0.785 %, and an RC filter of about 1 Mohm and 20 pF cleans the output. A brown-out comparator fed from VREF (section 14) holds bor_n low while the supply is below 2.80 V, and draws about 1 uA more.
 
-Every figure below names its source. "Extracted" figures come from the netlist that signoff extracts from the drawn core (capacitance only) and simulates in ngspice, "model" figures from the real-number model, and "schematic" figures from the hand-written SPICE cells. The brown-out comparator is not drawn yet, so its figures come from its schematic, with estimated wire loads, beside the extracted core. The transient and AC benches of the reference run with the comparator attached. Unless another run is named, a figure comes from the CI run, `bash .ci/run` on a fresh clone on 2026-12-24, whose `signoff run signoff/bravtr.toml` (signoff 1.6c) ended SIGNOFF PASS. The three corners of that run are given in this table.
+Every figure below names its source. "Extracted" figures come from the netlist that signoff extracts from the drawn core (capacitance only) and simulates in ngspice, "model" figures from the real-number model, and "schematic" figures from the hand-written SPICE cells. The brown-out comparator is not drawn yet, so its figures come from its schematic, with estimated wire loads, beside the extracted core. The transient and AC benches of the reference run with the comparator attached. Unless another run is named, a figure comes from the CI run, `bash .ci/run` on a fresh clone on 2026-12-25 (README section 4), whose `signoff run signoff/bravtr.toml` (signoff 1.6c) ended SIGNOFF PASS. The three corners of that run are given in this table.
 
 | Corner | Process | Resistors and capacitors | Supply | Temperature |
 |---|---|---|---|---|
@@ -70,14 +70,14 @@ The trim pins were simulated only at the rails, driven through 1 kohm, so no mar
 
 ## 4 Electrical characteristics
 
-The figures of this section and of sections 5 to 12 come from the CI run of 2026-12-24, with the reference alone. The transient and AC benches now run with the brown-out comparator attached, and their figures in the CI run of 2026-12-25 are in the README's results table (for example psrr_band_50 and the supply current, which now includes the comparator's).
+The transient and AC benches (vref, startup, idd, line_step, psrr, ripple, ripple_square) run with the brown-out comparator attached, so their figures are those of the reference as the top cell bravtr_bor carries it; the supply current includes the comparator's. The DC benches (tc, tc_rtc, line, trim, loop, model) run the reference alone (signoff/pending, comparator_dc_benches).
 
 Min and max are the extremes over the three corners, and typ is the figure at tt, unless the conditions fix a corner. Every bench loads vref with 5 pF, feeds vdd through 1 ohm and drives the trim pins through 1 kohm.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
 | VREF, untrimmed | code 10000, each corner's supply and temperature | 0.7816 | 0.7986 | 0.8203 | V | extracted, vref bench |
-| VREF mismatch, sigma over mean | code 10000, tt, 30 fixed-seed samples | | 1.598 | | % | extracted, vref bench |
+| VREF mismatch, sigma over mean | code 10000, tt, 30 fixed-seed samples | | 1.610 | | % | extracted, vref bench |
 | VREF after trim, distance from 0.80 V | best code, 3.6 V, 27 C, 30 samples at each corner | 0.0022 | | 0.385 | % | extracted, trim bench |
 | Temperature coefficient, box method | -40 to 125 C, 3.6 V, code 10000 | 86.8 | 96.3 | 100.4 | ppm/C | extracted, tc bench |
 | Temperature coefficient at the end codes | codes 00000 and 11111, tt, 3.6 V | | 96.8 | | ppm/C | extracted, tc bench |
@@ -85,21 +85,21 @@ Min and max are the extremes over the three corners, and typ is the figure at tt
 | Temperature coefficient, reference-library resistor coefficient restored | tt, 3.6 V | | 36.2 | | ppm/C | extracted, tc_rtc bench |
 | Line regulation | 3.0 to 5.5 V, at -40, 27 and 125 C | 0.020 | 0.021 | 0.032 | %/V | extracted, line bench |
 | Largest local supply slope | points 0.1 V apart, at -40, 27 and 125 C | 0.038 | 0.060 | 0.125 | %/V | extracted, line bench |
-| VREF deviation, 1 V supply step in 1 us and back | each corner | 0.221 | 0.221 | 0.272 | % | extracted, line_step bench |
-| Ripple rejection at 1 MHz | AC, each corner's supply, code 10000 | 64.0 | 64.2 | 64.7 | dB | extracted, psrr bench |
-| Ripple rejection at 1 MHz | 100 mV sine on vdd through 1 ohm | 64.1 | 64.4 | 65.0 | dB | extracted, ripple bench |
-| Ripple rejection at 10 MHz | AC, code 10000 | 87.9 | 90.7 | 93.4 | dB | extracted, psrr bench |
-| Worst ripple rejection, 1 Hz to 100 MHz | AC, codes 00000, 10000 and 11111 | 52.8 | 54.0 | 55.1 | dB | extracted, psrr bench |
-| VREF mean shift under square ripple | 200 mV peak to peak, 1 MHz, 10 ns edges, code 10000 | 0.007 | 0.015 | 0.062 | % | extracted, ripple_square bench |
-| Start-up, VREF within 1 % | vdd 0 to 3.0 V in 10 us | 134.6 | 175.9 | 225.1 | us | extracted, startup bench |
-| Supply current | each corner's supply and temperature | 6.63 | 7.89 | 10.13 | uA | extracted, idd bench |
+| VREF deviation, 1 V supply step in 1 us and back | each corner | 0.224 | 0.224 | 0.277 | % | extracted, line_step bench |
+| Ripple rejection at 1 MHz | AC, each corner's supply, code 10000 | 66.8 | 67.3 | 68.0 | dB | extracted, psrr bench |
+| Ripple rejection at 1 MHz | 100 mV sine on vdd through 1 ohm | 66.9 | 67.6 | 68.4 | dB | extracted, ripple bench |
+| Ripple rejection at 10 MHz | AC, code 10000 | 75.6 | 77.7 | 80.5 | dB | extracted, psrr bench |
+| Worst ripple rejection, 1 Hz to 100 MHz | AC, codes 00000, 10000 and 11111 | 51.5 | 53.6 | 55.0 | dB | extracted, psrr bench |
+| VREF mean shift under square ripple | 200 mV peak to peak, 1 MHz, 10 ns edges, code 10000 | 0.033 | 0.033 | 0.051 | % | extracted, ripple_square bench |
+| Start-up, VREF within 1 % | vdd 0 to 3.0 V in 10 us | 134.7 | 176.0 | 224.9 | us | extracted, startup bench |
+| Supply current | each corner's supply and temperature, comparator included | 7.44 | 9.54 | 13.26 | uA | extracted, idd bench |
 | Trim reach either side of the midpoint | codes 00000 and 11111, each corner | 12.15 | 12.16 | 12.16 | % | extracted, trim bench |
 | Trim step over the range midpoint | adjacent codes, each corner | 0.7837 | | 0.7845 | % | extracted, trim bench |
 | Phase margin of the M5-M6 loop | loop broken at M6's gate | 62.2 | 62.4 | 63.8 | deg | extracted, loop bench |
 | Model against transistors, largest difference | -40 to 125 C by 1 C, 3.6 V, code 10000 | 0.041 | 0.043 | 0.052 | % | model against extracted, model bench |
 | Temperature coefficient of the model | -40 to 125 C by 1 C, tt, 3.6 V | | 95.1 | | ppm/C | model, model bench |
 
-The typ of the worst ripple rejection is the least of the three codes at tt. The supply current at tt comes from the CI run; at slow_cold (6.63 uA) and fast_hot (10.13 uA) it comes from `signoff sim signoff/bravtr.toml idd --corner slow_cold,fast_hot` on the extracted core on 2026-12-24, which CI does not run because the specification states the current at tt.
+The typ of the worst ripple rejection is the least of the three codes at tt. The supply current at tt comes from the CI run; at slow_cold (7.44 uA, 3.0 V, -40 C) and fast_hot (13.26 uA, 5.5 V, 125 C) it comes from `signoff sim signoff/bravtr.toml idd --corner slow_cold` and `--corner fast_hot` on the extracted core with the comparator attached on 2026-12-25, which CI does not run because the specification states the current at tt. The comparator's divider draws more at 5.5 V.
 
 ngspice applies no temperature coefficient to the res_xhigh_po body, while the kit states it twice, as -2.47e-3 per C in its combined library and -1.47e-3 per C in its reference library. The tc_rtc bench restores each statement on a copy of the netlist. Silicon lies between the two, so the coefficient of a real part is expected between 36 and 72 ppm/C at tt. The figure on ngspice's coefficient-free resistor is 96.3 ppm/C.
 
@@ -107,7 +107,7 @@ The tc and model benches read plain operating points, which can land a few tenth
 
 ## 5 Untrimmed VREF and mismatch
 
-The untrimmed VREF of 30 fixed-seed mismatch samples at tt is shown in the histogram below (extracted, vref bench of the CI run). Their mean is 0.8001 V and their sigma 12.79 mV, a sigma over mean of 1.598 %. Four sigma is 6.4 %, which leaves the trim reach of 12 % either side to cover the process shift (0.7816 to 0.8203 V over the corners). The sign-off goals of the CI run add four sigma to the end codes at each corner: a part 4 sigma low still reaches 1.026 times 0.80 V at code 11111, and a part 4 sigma high 0.946 times 0.80 V at code 00000.
+The untrimmed VREF of 30 fixed-seed mismatch samples at tt is shown in the histogram below (extracted, vref bench of the CI run). Their mean is 0.7997 V and their sigma 12.87 mV, a sigma over mean of 1.610 %. Four sigma is 6.4 %, which leaves the trim reach of 12 % either side to cover the process shift (0.7816 to 0.8203 V over the corners). The sign-off goals of the CI run add four sigma to the end codes at each corner: a part 4 sigma low still reaches 1.025 times 0.80 V at code 11111, and a part 4 sigma high 0.946 times 0.80 V at code 00000.
 
 ![Untrimmed VREF of the mismatch samples](mismatch.png)
 
@@ -168,19 +168,19 @@ VREF against supply at code 10000 is shown below for each corner at -40, 27 and 
 
 ## 9 Ripple rejection
 
-Rejection of supply ripple at vref, output filter included, is shown below against frequency (extracted, psrr bench of the CI run, AC sweep at each corner's supply and temperature, codes 00000, 10000 and 11111). The model's pole set is drawn dashed at code 10000 (model bench of the same run). It is fitted at 3.6 V and the corner's temperature, so at slow_cold (3.0 V) and fast_hot (5.5 V) it is not drawn at the psrr bench's supply. The worst rejection, 52.8 dB, lies near 20 kHz at slow_cold and code 11111. Under 200 mV of 1 MHz square ripple with 10 ns edges on vdd, VREF's mean moves by at most 0.062 % (fast_hot), and 0.17 mV of ripple is left on it (ripple_square bench of the same run).
+Rejection of supply ripple at vref, output filter included, is shown below against frequency (extracted, psrr bench of the CI run, AC sweep at each corner's supply and temperature, codes 00000, 10000 and 11111). The model's pole set is drawn dashed at code 10000 (model bench of the same run). It is fitted at 3.6 V and the corner's temperature, so at slow_cold (3.0 V) and fast_hot (5.5 V) it is not drawn at the psrr bench's supply. The worst rejection, 51.5 dB, lies near 14 kHz at slow_cold and code 11111. Under 200 mV of 1 MHz square ripple with 10 ns edges on vdd, VREF's mean moves by at most 0.051 % (slow_cold), and at most 0.13 mV of ripple is left on it (ripple_square bench of the same run).
 
 ![Ripple rejection against frequency](ripple_rejection.png)
 
 ## 10 Start-up
 
-VREF after vdd ramps from 0 to 3.0 V in 10 us is shown below at the three corners (extracted, startup bench of the CI run), with the model's start-up dashed. Both loops leave their zero-current states early in the ramp, and the rest of the settling is the rise of the quiet level, which turns the tap tree on, and the output filter's rise through the tap's resistance, the switch tree and Rf. The model's delay after the ramp (its block runs give 20.9 us at tt, 35.3 us at slow_cold and 9.3 us at fast_hot) and its filter rise are taken at 3.6 V, with its level at the run's temperature. Its time to 1 % is 148.9 us at tt, 194.2 us at slow_cold and 110.5 us at fast_hot, 14 to 18 % shorter than the extracted core's 175.9, 225.1 and 134.6 us. The model draws the turn-on as a delay followed by one pole; the cause of the difference was not traced.
+VREF after vdd ramps from 0 to 3.0 V in 10 us is shown below at the three corners (extracted, startup bench of the CI run), with the model's start-up dashed. Both loops leave their zero-current states early in the ramp, and the rest of the settling is the rise of the quiet level, which turns the tap tree on, and the output filter's rise through the tap's resistance, the switch tree and Rf. The model's delay after the ramp (its block runs give 20.9 us at tt, 35.3 us at slow_cold and 9.3 us at fast_hot) and its filter rise are taken at 3.6 V, with its level at the run's temperature. Its time to 1 % is 148.9 us at tt, 194.2 us at slow_cold and 110.5 us at fast_hot, 14 to 18 % shorter than the extracted core's 176.0, 224.9 and 134.7 us. The model draws the turn-on as a delay followed by one pole; the cause of the difference was not traced.
 
 ![Start-up](startup.png)
 
 ## 11 Supply current
 
-The supply current after start-up is 7.89 uA at tt, 6.63 uA at slow_cold and 10.13 uA at fast_hot (extracted, idd bench, section 4). The specification's limit is 16 uA at tt.
+The supply current after start-up, the brown-out comparator's included, is 9.54 uA at tt, 7.44 uA at slow_cold and 13.26 uA at fast_hot (extracted, idd bench, section 4); the comparator's own share at tt, 3.6 V, is 1.10 uA (section 14). The specification's limit is 16 uA at tt.
 
 ## 12 Model
 
