@@ -1,7 +1,7 @@
 * ==============================================================================
 * supply_trim.spice    Supply through 1 ohm and trim pins, for both fixtures
 * ==============================================================================
-* Included by fixture.spice and bor_fixture.spice. The deck defines the supply
+* Included by fixture.spice, which every deck includes. The deck defines the supply
 * from node supply to 0 and the parameter code (0 to 31, 16 is untrimmed).
 
 * ------------------------------------------------------------------------------
