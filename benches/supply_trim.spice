@@ -1,27 +1,0 @@
-* ==============================================================================
-* supply_trim.spice    Supply through 1 ohm and trim pins, for both fixtures
-* ==============================================================================
-* Included by fixture.spice, which every deck includes. The deck defines the supply
-* from node supply to 0 and the parameter code (0 to 31, 16 is untrimmed).
-
-* ------------------------------------------------------------------------------
-* Supply through 1 ohm
-* ------------------------------------------------------------------------------
-rsup    supply vdd 1
-
-* ------------------------------------------------------------------------------
-* Trim pins
-* ------------------------------------------------------------------------------
-* The trim bits follow vdd, as from a register on the same supply, so they
-* ramp with it during start-up. Each pin is driven through 1 kohm.
-vcode   code 0 dc {code}
-btrim4  bit4 0 v = v(vdd) * (floor(v(code) / 16 + 1e-3) - 2 * floor(v(code) / 32 + 1e-3))
-btrim3  bit3 0 v = v(vdd) * (floor(v(code) /  8 + 1e-3) - 2 * floor(v(code) / 16 + 1e-3))
-btrim2  bit2 0 v = v(vdd) * (floor(v(code) /  4 + 1e-3) - 2 * floor(v(code) /  8 + 1e-3))
-btrim1  bit1 0 v = v(vdd) * (floor(v(code) /  2 + 1e-3) - 2 * floor(v(code) /  4 + 1e-3))
-btrim0  bit0 0 v = v(vdd) * (floor(v(code)      + 1e-3) - 2 * floor(v(code) /  2 + 1e-3))
-rtrim4  bit4 trim4 1k
-rtrim3  bit3 trim3 1k
-rtrim2  bit2 trim2 1k
-rtrim1  bit1 trim1 1k
-rtrim0  bit0 trim0 1k
