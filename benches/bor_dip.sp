@@ -46,7 +46,7 @@ vfrom   from   0 dc {released}
 
 .control
 set num_threads=1
-save vdd vref bor_n level xbor.tap_rise xbor.b
+save vdd vref bor_n level xbor.tap_rise xbor.b xdut.xptat.src1 xdut.xvtp.g5 xdut.vtap xdut.xsum.tap31
 option method=gear
 
 * ------------------------------------------------------------------------------
@@ -61,6 +61,7 @@ let stop = @vend[dc]
 set tend = "$&stop"
 set grid = 0.1u
 set finer = 0.05u
+set steady = 1
 .include benches/bor_run.spice
 let t0 = @vfrom[dc]
 let tb = t0 - 20e-6

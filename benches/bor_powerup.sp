@@ -12,12 +12,13 @@ vsup    supply 0 pwl (0 0 10u {vdd})
 
 .control
 set num_threads=1
-save vdd vref bor_n xbor.tap_rise xbor.b
+save vdd vref bor_n xbor.tap_rise xbor.b xdut.xptat.src1 xdut.xvtp.g5 xdut.vtap xdut.xsum.tap31
 option method=gear
 let stop = 800e-6
 set tend = "$&stop"
 set grid = 0.5u
 set finer = 0.2u
+set steady = 0
 .include benches/bor_run.spice
 let margin = v(bor_n) - 0.5 * v(vdd)
 

@@ -41,7 +41,7 @@ vfrom   from   0 dc {released}
 
 .control
 set num_threads=1
-save vdd vref bor_n xbor.tap_rise xbor.b
+save vdd vref bor_n xbor.tap_rise xbor.b xdut.xptat.src1 xdut.xvtp.g5 xdut.vtap xdut.xsum.tap31
 option method=gear
 
 * ------------------------------------------------------------------------------
@@ -62,6 +62,7 @@ let stop = @vend[dc]
 set tend = "$&stop"
 set grid = 0.5u
 set finer = 0.2u
+set steady = 1
 .include benches/bor_run.spice
 let t0 = @vfrom[dc]
 let tb = t0 - 20e-6

@@ -31,7 +31,7 @@ vsearch search 0 dc {search}
 
 .control
 set num_threads=1
-save vdd vref bor_n level xbor.tap_rise xbor.b
+save vdd vref bor_n level xbor.tap_rise xbor.b xdut.xptat.src1 xdut.xvtp.g5 xdut.vtap xdut.xsum.tap31
 option method=gear
 
 * ------------------------------------------------------------------------------
@@ -48,6 +48,7 @@ let stop = 600e-6
 set tend = "$&stop"
 set grid = 0.5u
 set finer = 0.2u
+set steady = 0
 .include benches/bor_run.spice
 let margin = v(bor_n) - 0.5 * v(vdd)
 

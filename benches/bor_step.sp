@@ -43,7 +43,7 @@ cbare   vref_bare 0 5p
 
 .control
 set num_threads=1
-save vdd vref bor_n vref_bare vsup#branch vbare#branch low xbor.tap_rise xbor.b
+save vdd vref bor_n vref_bare vsup#branch vbare#branch low xbor.tap_rise xbor.b xdut.xptat.src1 xdut.xvtp.g5 xdut.vtap xdut.xsum.tap31
 option method=gear
 
 * ------------------------------------------------------------------------------
@@ -55,6 +55,7 @@ let stop = @vend[dc]
 set tend = "$&stop"
 set grid = 0.5u
 set finer = 0.2u
+set steady = 1
 .include benches/bor_run.spice
 let t0 = @vfrom[dc]
 let tb = t0 - 50e-6

@@ -26,13 +26,14 @@ vgrid   grid   0 dc {grid}
 
 .control
 set num_threads=1
-save vdd vref bor_n xbor.valid xbor.tap_rise xbor.b
+save vdd vref bor_n xbor.valid xbor.tap_rise xbor.b xdut.xptat.src1 xdut.xvtp.g5 xdut.vtap xdut.xsum.tap31
 option method=gear
 let stop = @vend[dc]
 set tend = "$&stop"
 let g = @vgrid[dc]
 set grid = "$&g"
 set finer = 0.2u
+set steady = 0
 .include benches/bor_run.spice
 let tslow = @vslow[dc]
 let tsettled = tslow + 110e-6

@@ -102,8 +102,9 @@ end
 * 20 us; a start-up from 0 V would need 300 us first at slow_cold, where the
 * two-stage quiet level slows the tap tree's rise. The line fitted over the
 * window is still taken out of VREF and vdd before the lock-in, because a
-* ramp over whole cycles leaks into the sine component. Taking out the mean also keeps the integration error of 0.8 V
-* times the sine, on an uneven time grid, out of the figure.
+* ramp over whole cycles leaks into the sine component. Taking out the mean
+* also keeps the integration error of 0.8 V times the sine, on an uneven time
+* grid, out of the figure.
 let span = 20u
 let middle = 50u
 let lever_square = span^3 / 12

@@ -507,7 +507,13 @@ measures as before, and ripple_square also that VREF moves by no more than
 every deck at the three corners and bor_ramp's 30 mismatch samples reached
 the running state from their operating points, every row was met, and
 ``bash .ci/run`` took 15 min 39 s on a fresh clone, with 5472 s of
-simulation in the spec group.
+simulation in the spec group. A reading of the change afterwards found two
+gaps, closed before the final CI run: the brown-out decks checked only the
+block's resistor chains against the rails, not the core's nodes that the
+reference's transient benches check, and those starting from the operating
+point did not check that it was the settled state. Both are now in
+benches/bor_run.spice; at the three corners every deck read VREF's drift
+over the 40 us before its disturbance at 1.3e-5 % or less.
 
 Three traps met on the way. ngspice takes a nodeset as an initial value in
 a transient with uic, so a single 1 ns step with uic, tried for the run's

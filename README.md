@@ -147,7 +147,7 @@ The core measures 860 um by 209 um, 0.181 mm2 (signoff's figure bravtr.area_um2 
 
 The benches are plain ngspice decks in `benches/` (tc, vref, trim, line, psrr, ripple, ripple_square, line_step, startup, idd) and four command benches in Python (tc_rtc, loop, model, headroom). Each loads vref with 5 pF, feeds vdd through 1 ohm and the trim pins through 1 kohm, and prints no figure unless VREF and the voltages across R1 and R2 are in their operating windows. The transient and AC decks (vref, idd, startup, line_step, ripple, ripple_square, psrr, transfer) include `benches/comparator.spice`, which attaches the brown-out block to vref and the PTAT bias as bravtr_bor wires it, with 0.1 pF on bor_n. vref, idd, startup and line_step power up from 0 V; ripple and ripple_square start from the operating point, seeded by the nodesets that `benches/nodeset.py` writes, and ripple_square checks that VREF is settled before its ripple. The start-up fault in `tests/faults/` changes both the schematic and the layout script, is entered twice in `signoff/bravtr.toml` and is caught by startup_vtp and idd; the layout fault, one unit of the VTP mirror without its drain strap, is entered in `signoff/bravtr_core.toml` and caught by lvs. The transient benches repeat a run on a finer grid only when VREF, src1, g5, the tap or the ladder top leaves the rails by more than 0.5 V, which the kit's models can cause (doc/failures.rst, note 5), and print how many runs they repeated. The model bench takes the model's parameters from block runs of the schematic cells at the corner in force, fits the supply transfer of the extracted core, runs `model/bravtr_model.sv` in Icarus on a 1 C grid and the extracted core on the same grid, and prints the rows model_agree and model_tc; the model fault types R1 at half its length in the schematic and is caught by model_tc (754.5 ppm/C with the fault in a run on a patched copy, `signoff sim signoff/bravtr.toml model --corner tt`). The project row vtp_loop_pm holds the phase margin of the M5-M6 loop at 45 degrees or more at every corner. The project rows trim_top and trim_bottom and two goals hold the trim coverage: a part 4 sigma low or high at any corner must still reach within 1 % of 0.80 V at an end code.
 
-The brown-out comparator's rows are project rows of `signoff/bravtr.toml`, each from a plain deck (`benches/bor_*.sp`) on the extracted core with the block attached by `benches/comparator.spice` as bravtr_bor wires it, so that signoff maps the core's inner nets and their nodesets onto the extracted core; a test checks that the two wirings agree. bor_ramp gives both thresholds and the hysteresis from one ramp that is slow only within 3 % of each threshold; the others are bor_release, bor_dip, bor_step (response, VREF kick against a bare core in the same deck, and the block's current), bor_low, bor_recover, bor_powerup and bor_valid. Where a row needs the trimmed code, the deck solves the operating point at code 10000 and takes the code nearest 0.800 V from that VREF and the ladder's ratio (`benches/bor_start.spice`). bor_release, bor_powerup and bor_valid then power up from 0 V with the code on the pins; the others start from the operating point, bor_n released, and hold the supply for 60 us before their disturbance. Every deck prints no figure unless the reference is live and bor_n was high before a disturbance whose effect it counts, and repeats its run once on a finer grid where a resistor chain of the block left the rails (`benches/bor_run.spice`). The planted fault `tests/faults/bor_valid_left_out.patch` leaves the reference-valid detector out of the block's output logic and is caught by bor_low.
+The brown-out comparator's rows are project rows of `signoff/bravtr.toml`, each from a plain deck (`benches/bor_*.sp`) on the extracted core with the block attached by `benches/comparator.spice` as bravtr_bor wires it, so that signoff maps the core's inner nets and their nodesets onto the extracted core; a test checks that the two wirings agree. bor_ramp gives both thresholds and the hysteresis from one ramp that is slow only within 3 % of each threshold; the others are bor_release, bor_dip, bor_step (response, VREF kick against a bare core in the same deck, and the block's current), bor_low, bor_recover, bor_powerup and bor_valid. Where a row needs the trimmed code, the deck solves the operating point at code 10000 and takes the code nearest 0.800 V from that VREF and the ladder's ratio (`benches/bor_start.spice`). bor_release, bor_powerup and bor_valid then power up from 0 V with the code on the pins; the others start from the operating point, bor_n released, and hold the supply for 60 us before their disturbance. Every deck prints no figure unless the reference is live and bor_n was high before a disturbance whose effect it counts, and repeats its run once on a finer grid where VREF, src1, g5, the tap or the ladder top of the core, or a resistor chain of the block, left the rails, giving no figure if it leaves them again (`benches/bor_run.spice`); a deck that starts from the operating point gives no figure unless VREF moves by at most 0.005 % over the 40 us before its disturbance. The planted fault `tests/faults/bor_valid_left_out.patch` leaves the reference-valid detector out of the block's output logic and is caught by bor_low.
 
 On a fresh machine, two commands are used:
 
