@@ -445,8 +445,11 @@ and fast_hot are given in that order.
        1912 s where the build was closed, over the 30 minutes allowed. The
        CI run after it (``bash .ci/run`` on a fresh clone, 8 cores) took
        15 min 39 s, ``make check`` 939 s, with 5472 s of simulation in the
-       spec group against 9894 s before, and 17 min 11 s in a repeat after a
-       change of file layout only; bravtr ended SIGNOFF PASS, with
+       spec group against 9894 s before, 17 min 11 s in a repeat after a
+       change of file layout only, and 19 min 58 s on the final commit, with
+       two more checks in the brown-out decks (7665 s of simulation; the
+       untouched line bench took 867 s against 463 s, so the machine ran
+       slower); bravtr ended SIGNOFF PASS, with
        every row met and the four faults caught. ``make``, every bench at
        tt in one parallel ``signoff sim`` call, took 5 min 29 s on a fresh
        clone (6 min 46 s at review, before the brown-out benches existed);

@@ -156,7 +156,7 @@ On a fresh machine, two commands are used:
 | `make` | Builds the layout, runs every bench at the typical corner on the extracted core in one parallel `signoff sim` call (`JOBS` runs at once, all cores by default, without the mismatch rows) and prints a table of the figures |
 | `make check` | Runs the project's tests and the model's Icarus testbench, builds the layout, then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending` |
 
-`bash .ci/run` installs what the checks need and calls `make check`; on this machine `bash .ci/run` took 15 min 39 s in the run above, on a fresh clone with 8 cores (`make check` 939 s; bravtr SIGNOFF PASS, bravtr_core SIGNOFF OPEN on the pending row vref_core) and 17 min 11 s in a repeat on a fresh clone after a change of file layout only (`make check` 1030 s, same verdicts), and `make` took 5 min 29 s on another fresh clone, where its longest run, bor_release, sets the time. `make model` runs the model's self-checking testbench alone, and `make datasheet` draws the datasheet's plots from the sign-off run that `make check` leaves in `build/signoff/bravtr`; it needs matplotlib (`python3 -m pip install matplotlib`), which CI does not install. Records outside CI are `make kit` (kit bench, doc/kit.rst), `make headroom` (VDS less VDSAT of every analog MOS at slow_cold, 3.0 V, schematic), `make isub` (substrate current of the output cascodes at 5.5 V, schematic), `make crossings` (start-up at the process and resistor crossings, extracted), `make square` (square ripple at 300 kHz and 3 MHz, extracted), `make steps` (2.5 V supply steps in 100 ns, extracted), `make transfer` (supply transfer to the tap, and the 1 Hz rejection at fast_hot at 4.0 and 5.5 V, extracted), `make bor_slow` (bor_low's deep ramp at 0.1 V/ms at the three corners, the comparator as a schematic on the extracted core), and `make nodeset`, which rewrites `benches/nodeset.spice`, `benches/nodeset_comparator.spice` and `benches/nodeset_bare.spice` after a change to the cells. Their latest results are in doc/design_review.rst.
+`bash .ci/run` installs what the checks need and calls `make check`; on this machine `bash .ci/run` took 15 min 39 s in the run above, on a fresh clone with 8 cores (`make check` 939 s; bravtr SIGNOFF PASS, bravtr_core SIGNOFF OPEN on the pending row vref_core) 17 min 11 s in a repeat after a change of file layout only (`make check` 1030 s), and 19 min 58 s on the final commit, whose brown-out decks gained two checks (`make check` 1198 s; benches that the change did not touch ran about 1.4 times as long as in the first run, line 867 s against 463 s, so the machine was slower), each with the same verdicts; and `make` took 5 min 29 s on another fresh clone, where its longest run, bor_release, sets the time. `make model` runs the model's self-checking testbench alone, and `make datasheet` draws the datasheet's plots from the sign-off run that `make check` leaves in `build/signoff/bravtr`; it needs matplotlib (`python3 -m pip install matplotlib`), which CI does not install. Records outside CI are `make kit` (kit bench, doc/kit.rst), `make headroom` (VDS less VDSAT of every analog MOS at slow_cold, 3.0 V, schematic), `make isub` (substrate current of the output cascodes at 5.5 V, schematic), `make crossings` (start-up at the process and resistor crossings, extracted), `make square` (square ripple at 300 kHz and 3 MHz, extracted), `make steps` (2.5 V supply steps in 100 ns, extracted), `make transfer` (supply transfer to the tap, and the 1 Hz rejection at fast_hot at 4.0 and 5.5 V, extracted), `make bor_slow` (bor_low's deep ramp at 0.1 V/ms at the three corners, the comparator as a schematic on the extracted core), and `make nodeset`, which rewrites `benches/nodeset.spice`, `benches/nodeset_comparator.spice` and `benches/nodeset_bare.spice` after a change to the cells. Their latest results are in doc/design_review.rst.
 
 The state of each view is given in this table.
 
