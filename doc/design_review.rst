@@ -357,6 +357,13 @@ signoff/bravtr.toml`` unless another command is named.
        vdd (note 22).
      - See R28. line_reg 0.032 %/V and line_local 0.125 %/V worst (fast_hot,
        125 C).
+   * - R32
+     - The datasheet called the start-ups level-sensing and gave the nominal
+       part's temperature coefficients as if they bounded every part.
+     - low
+     - Datasheet sections 1 and 4 and the README's block table corrected;
+       no circuit change.
+     - None run; documents only.
 
 The records of the same state made outside CI are these. Start-up at the
 crossings (``make crossings``, extracted): both loops start and VREF settles

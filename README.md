@@ -26,8 +26,8 @@ The four blocks are wired by `cells/bravtr.spice`.
 
 | Block | File | Function |
 |---|---|---|
-| ptat_source | cells/ptat_source.spice | PMOS pair M1 (8 units, n-wells on vdd) and M2 (1 unit) in weak inversion, R1 (5 units) in M1's source, PMOS and NMOS cascodes, 5.4 pF from the pair's gate to vdd, level-sensing start-up |
-| vtp_source | cells/vtp_source.spice | M5 with R2 (70 units) across its source and gate, follower M6 in a small n-well on g5, NMOS cascode mirror, 1.8 pF compensation on M5's drain, level-sensing start-up |
+| ptat_source | cells/ptat_source.spice | PMOS pair M1 (8 units, n-wells on vdd) and M2 (1 unit) in weak inversion, R1 (5 units) in M1's source, PMOS and NMOS cascodes, 5.4 pF from the pair's gate to vdd, start-up that acts while its capacitor holds the sense node low after the supply rises |
+| vtp_source | cells/vtp_source.spice | M5 with R2 (70 units) across its source and gate, follower M6 in a small n-well on g5, NMOS cascode mirror, 1.8 pF compensation on M5's drain, start-up that acts while its capacitor holds the sense node low after the supply rises |
 | sum_mirror | cells/sum_mirror.spice | NMOS copies of both loops, high-voltage cascode XM17 with its gate on the filtered 0.6 vdd tap, PMOS cascode mirror with 5.4 pF from its gate to vdd and two stacked high-voltage cascodes into R3, 5-level NMOS tap tree, trim buffers on a quiet level filtered in two RC stages |
 | output_filter | cells/output_filter.spice | Rf of 0.2 Mohm and Cf of 20 pF, top plate on vref |
 | brownout | cells/brownout.spice | Divider of 29 units with taps at 8/29 and 2/7 of vdd, selected by the output state; 1.9 pF deglitch at the comparator's input; PMOS-input comparator in its own well on the common source, tail copied from the PTAT unit; bias detector; reference-valid detector (a replica of the VTP stack) with its own deglitch; power-up hold timer; AND and output to vdd |

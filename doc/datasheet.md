@@ -32,7 +32,7 @@ The four blocks are shown in the following diagram.
                        └vtp_gate ──────────┘
     vss ──────────────────────────────────────────────────────────────────
 
-Each loop has its own start-up, which senses the loop's zero-current state by level and injects into the loop's diode and cascode gate until the loop runs. The switch gates are driven by buffers on a quiet copy of vdd, filtered in two RC stages, so supply ripple does not reach the taps through the gates. Because a buck controller switches beside the reference, no node behind R1 or R2 carries capacitance to vss (M1's wells and R1 and R2 lie on vdd), the PTAT pair's gate and the summing gate are held to vdd by MIM capacitors above their loops' bandwidth, and the summing branch's node xs is held still against vss by the filtered 0.6 vdd tap on XM17's gate.
+Each loop has its own start-up, which injects into the loop's diode and cascode gate while its capacitor XCS holds the sense node su low after the supply rises. It does not restart a loop that stops while the supply stays up, and at slow_cold such a loop stays off. The switch gates are driven by buffers on a quiet copy of vdd, filtered in two RC stages, so supply ripple does not reach the taps through the gates. Because a buck controller switches beside the reference, no node behind R1 or R2 carries capacitance to vss (M1's wells and R1 and R2 lie on vdd), the PTAT pair's gate and the summing gate are held to vdd by MIM capacitors above their loops' bandwidth, and the summing branch's node xs is held still against vss by the filtered 0.6 vdd tap on XM17's gate.
 
 ## 2 Pins
 
@@ -99,9 +99,11 @@ Min and max are the extremes over the three corners, and typ is the figure at tt
 | Model against transistors, largest difference | -40 to 125 C by 1 C, 3.6 V, code 10000 | 0.041 | 0.043 | 0.052 | % | model against extracted, model bench |
 | Temperature coefficient of the model | -40 to 125 C by 1 C, tt, 3.6 V | | 95.1 | | ppm/C | model, model bench |
 
+The temperature coefficients are those of the nominal part. Mismatch spreads them, and at tt some fixed-seed samples exceed 150 ppm/C.
+
 The typ of the worst ripple rejection is the least of the three codes at tt. The supply current at tt comes from the CI run; at slow_cold (7.44 uA, 3.0 V, -40 C) and fast_hot (13.26 uA, 5.5 V, 125 C) it comes from `signoff sim signoff/bravtr.toml idd --corner slow_cold` and `--corner fast_hot` on the extracted core with the comparator attached on 2026-12-25, which CI does not run because the specification states the current at tt. The comparator's divider draws more at 5.5 V.
 
-ngspice applies no temperature coefficient to the res_xhigh_po body, while the kit states it twice, as -2.47e-3 per C in its combined library and -1.47e-3 per C in its reference library. The tc_rtc bench restores each statement on a copy of the netlist. Silicon lies between the two, so the coefficient of a real part is expected between 36 and 72 ppm/C at tt. The figure on ngspice's coefficient-free resistor is 96.3 ppm/C.
+ngspice applies no temperature coefficient to the res_xhigh_po body, while the kit states it twice, as -2.47e-3 per C in its combined library and -1.47e-3 per C in its reference library. The tc_rtc bench restores each statement on a copy of the netlist. Silicon lies between the two, so the coefficient of the nominal part on silicon is expected between 36 and 72 ppm/C at tt. The figure on ngspice's coefficient-free resistor is 96.3 ppm/C.
 
 The tc and model benches read plain operating points, which can land a few tenths of a millivolt off the state that a transient settles to (doc/failures.rst, note 14). The trim bench reads every code from the taps of one state held 300 us (note 28).
 
